@@ -1,0 +1,1 @@
+"""Product code of the romslice comparator channel: readers, search and deck headers."""
