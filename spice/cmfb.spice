@@ -1,0 +1,54 @@
+* romslice common-mode feedback: tracking diodes, sense pair, load-bias diode at vcmc
+.subckt cmfb outp outm vcmc vbp vcmref vbn vdda vssa
+
+* tracking current I_T = 20 uA, from vbn through a PMOS mirror
+xtfeed tfeed vbn vssa vssa sky130_fd_pr__nfet_01v8 w=7 l=1 ad=1.02 as=2.03 pd=7.58 ps=15.16
+xtdiode tfeed tfeed vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xtcopy vcmref tfeed vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=1.45 as=2.9 pd=10.58 ps=21.16
+
+* tracking diodes, I_T/2 each, same L as the input pair and placed in its row
+* W/L 0.84 puts them near 0.3 V overdrive, so vcmref leaves the latch pair about
+* 0.2 V of overdrive at every corner (nfet tables, L 0.5, gm/ID 5)
+xtrack1 vcmref vcmref vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtrack2 vcmref vcmref vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* sense pair, pseudo-differential, matched to the tracking diodes
+xsensep sense outp vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsensem sense outm vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* sense mirror, I_S into vcmc, in PMOS units of 2/0.25 (10 uA each at balance)
+* Sized as the load-bias diode, so sense and vcmc sit at one level.
+xsdiode1 sense sense vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsdiode2 sense sense vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xscopy1 vcmc sense vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xscopy2 vcmc sense vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* reference pair on vcmref, sinks the I_T share at vcmc
+* With the outputs at vcmref it draws exactly the sense current, so vcmref sets the target.
+xrefp vcmc vcmref vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrefm vcmc vcmref vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* I_L0 share, 20 uA from vbn
+xsink vcmc vbn vssa vssa sky130_fd_pr__nfet_01v8 w=7 l=1 ad=1.02 as=2.03 pd=7.58 ps=15.16
+
+* load-bias diode, carries I_L0 + I_R - I_S
+xldiode1 vcmc vcmc vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xldiode2 vcmc vcmc vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* slow path, integrates I_S - I_R on the fixed-load gates at vbp
+* The copy is one unit of the two-unit sense diode and the reference is one device of the pair, so vbp
+* rests exactly where I_S equals I_R. vbp sits at the level of the sense node because the
+* fixed loads run at the diodes' current density, so every device here sees its partner's
+* drain voltage and the PMOS output conductance drops out of the balance.
+xicopy vbp sense vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xiref vbp vcmref vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* integrating capacitor, about 1 pF; puts the slow path's zero near 40 MHz
+* On vssa so vbp starts low at power-up and the outputs rise first.
+xicap vssa vbp vssa vssa sky130_fd_pr__nfet_01v8 w=11 l=11 ad=3.19 as=3.19 pd=22.58 ps=22.58
+
+* wire load estimates
+cw_vcmc vcmc vssa 2f
+cw_sense sense vssa 2f
+cw_vcmref vcmref vssa 2f
+.ends cmfb

@@ -1,0 +1,9 @@
+* romslice threshold channel
+.subckt romslice vdda vssa vrail vref ibias clk flag flag_n
+xdivider vrail vtap vssa divider
+xbias ibias vbn vdda vssa bias
+
+* vref on inp and vtap on inm, so a droop drives outp above outm and sets flag
+xcore vref vtap clk vbn droop_n clear_n outp outm vcmref vdda vssa core
+xsr droop_n clear_n flag flag_n vdda vssa srlatch
+.ends romslice
