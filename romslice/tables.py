@@ -37,9 +37,11 @@ class Table:
             rows = self.data["l"] == length
             order = np.argsort(self.data["vgs"][rows])
             columns = {name: values[rows][order] for name, values in self.data.items()}
+            if np.any(np.diff(columns["vgs"]) <= 0):
+                raise TableError(f"{self.path}: repeated VGS at L {length:g} um")
 
             # Walk down in VGS from the top while gm/ID keeps rising. The pfet weak-inversion
-            # curve has a hump at some lengths, so the global peak can sit below a second one.
+            # curve has a hump at some lengths, so the last peak is not always the highest.
             gm_id = columns["gm_id"]
             start = len(gm_id) - 1
             while start > 0 and gm_id[start - 1] > gm_id[start]:
@@ -68,9 +70,14 @@ class Table:
 def load_table(path):
     try:
         with open(path) as handle:
-            lines = handle.read().splitlines()
+            text = handle.read()
     except OSError as error:
         raise TableError(f"{path}: {error.strerror}") from error
+
+    # A cut inside the last field can leave a valid number, so the final newline is required.
+    if text and not text.endswith("\n"):
+        raise TableError(f"{path}: no newline at the end, the file looks truncated")
+    lines = text.splitlines()
 
     # title, description and header
     if len(lines) < 3:

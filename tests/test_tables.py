@@ -10,11 +10,15 @@ CASE = os.path.join(REPO, "tests", "cases", "gm_id_linear.csv")
 TABLES = os.path.join(REPO, "tables")
 
 
-def generator():
+def load_generator():
     spec = importlib.util.spec_from_file_location("table_generator", os.path.join(REPO, "tools", "tables.py"))
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
+
+
+generator = load_generator()
+SPICEINIT = os.path.join(REPO, ".spiceinit")
 
 
 @pytest.fixture
@@ -78,7 +82,6 @@ def test_unknown_column_fails(case, column):
 DAMAGE = {
     "last row dropped": lambda lines: lines[:-1],
     "last row cut short": lambda lines: lines[:-1] + [lines[-1].rsplit(",", 3)[0]],
-    "cut inside a number": lambda lines: lines[:-1] + [lines[-1][:-4]],
     "header missing": lambda lines: lines[:2],
     "description missing": lambda lines: lines[:1] + lines[2:],
     "only the first line": lambda lines: lines[:1],
@@ -93,11 +96,29 @@ DAMAGE = {
 }
 
 
+def test_repeated_vgs_fails(tmp_path):
+    path = damaged_copy(tmp_path, lambda lines: lines[:4] + [lines[3]] + lines[5:])
+    with pytest.raises(TableError, match="repeated"):
+        load_table(path).lookup(0.5, 10, "vgs")
+
+
 @pytest.mark.parametrize("damage", sorted(DAMAGE))
 def test_damaged_table_fails(tmp_path, damage):
     path = damaged_copy(tmp_path, DAMAGE[damage])
     with pytest.raises(TableError):
         load_table(path)
+
+
+@pytest.mark.parametrize("keep", [1, 3, 4, 10, 0.5, 0.05, 0.01])
+def test_truncated_table_fails(tmp_path, keep):
+    # whole numbers drop that many bytes from the end, fractions keep that part of the file
+    with open(CASE, "rb") as handle:
+        text = handle.read()
+    size = len(text) - keep if isinstance(keep, int) else int(len(text) * keep)
+    path = tmp_path / "truncated.csv"
+    path.write_bytes(text[:size])
+    with pytest.raises(TableError):
+        load_table(str(path))
 
 
 def test_missing_file_fails(tmp_path):
@@ -110,50 +131,47 @@ def test_missing_file_fails(tmp_path):
 def test_generator_rejects_nan(tmp_path):
     path = tmp_path / "ac.txt"
     path.write_text(" 1e6 0.1 nan\n")
-    with pytest.raises(generator().RunError, match="NaN"):
-        generator().read_columns(str(path), 3)
+    with pytest.raises(generator.RunError, match="NaN"):
+        generator.read_columns(str(path), 3)
 
 
 def test_generator_rejects_short_row(tmp_path):
     path = tmp_path / "ac.txt"
     path.write_text(" 1e6 0.1 2e-9\n 1e6 0.2\n")
-    with pytest.raises(generator().RunError, match="fields"):
-        generator().read_columns(str(path), 3)
+    with pytest.raises(generator.RunError, match="fields"):
+        generator.read_columns(str(path), 3)
 
 
 def test_generator_rejects_missing_output(tmp_path):
-    with pytest.raises(generator().RunError, match="not written"):
-        generator().read_columns(str(tmp_path / "dc.txt"), 3)
+    with pytest.raises(generator.RunError, match="not written"):
+        generator.read_columns(str(tmp_path / "dc.txt"), 3)
 
 
-def test_generator_fails_on_unknown_model():
-    module = generator()
-    module.DEVICES["nfet_01v8"] = "sky130_fd_pr__nokit_01v8"
-    with pytest.raises(module.RunError, match="ngspice failed"):
-        module.sweep("nfet_01v8", "tt", 1.8, 27, os.path.join(REPO, ".spiceinit"))
+def test_generator_fails_on_unknown_model(monkeypatch):
+    monkeypatch.setitem(generator.DEVICES, "nfet_01v8", "sky130_fd_pr__nokit_01v8")
+    with pytest.raises(generator.RunError, match="ngspice failed"):
+        generator.sweep("nfet_01v8", "tt", 1.8, 27, SPICEINIT)
 
 
 def test_generator_fails_without_ngspice(monkeypatch, tmp_path):
     monkeypatch.setenv("PATH", str(tmp_path))
-    module = generator()
-    with pytest.raises(module.RunError, match="ngspice not found"):
-        module.sweep("nfet_01v8", "tt", 1.8, 27, os.path.join(REPO, ".spiceinit"))
+    with pytest.raises(generator.RunError, match="ngspice not found"):
+        generator.sweep("nfet_01v8", "tt", 1.8, 27, SPICEINIT)
 
 
 # committed tables
 
 def test_committed_tables_are_complete():
-    module = generator()
-    for device in module.DEVICES:
-        for process, vdd, temp in module.CORNERS:
-            path = os.path.join(TABLES, module.table_name(device, process))
+    for device in generator.DEVICES:
+        for process, vdd, temp in generator.CORNERS:
+            path = os.path.join(TABLES, generator.table_name(device, process))
             with open(path) as handle:
-                assert handle.readline().rstrip("\n") == module.FIRST_LINE
+                assert handle.readline().rstrip("\n") == generator.FIRST_LINE
             table = load_table(path)
             assert table.meta["device"] == device
             assert table.meta["process"] == process
-            assert table.lengths == module.LENGTHS
-            assert len(table.data["vgs"]) == len(module.LENGTHS) * len(module.vgs_grid())
+            assert table.lengths == generator.LENGTHS
+            assert len(table.data["vgs"]) == len(generator.LENGTHS) * len(generator.vgs_grid())
 
 
 def test_nfet_current_density():
@@ -166,4 +184,4 @@ def test_nfet_current_density():
 def test_readme_summary_matches_tables():
     with open(os.path.join(TABLES, "README.md")) as handle:
         readme = handle.read()
-    assert generator().summary(TABLES) in readme
+    assert generator.summary(TABLES) in readme

@@ -1,6 +1,6 @@
 # gm/ID tables
 
-These tables give the small-signal figures of the 1.8 V transistors (sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8) against gm/ID, so we can size the divider buffer, preamplifier, latch and bias devices from a chosen inversion level. There is one file per device and process corner, for example `nfet_01v8_tt.csv`, and every file holds all five lengths. They are written by `tools/tables.py` (`make tables` runs `python tools/tables.py --out tables`) and read with `romslice.tables`.
+These tables give the small-signal figures of the 1.8 V transistors (sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8) against gm/ID, so we can size the preamplifier, latch and bias devices from a chosen inversion level. There is one file per device and process corner, for example `nfet_01v8_tt.csv`, and every file holds all five lengths. They are written by `tools/tables.py` (`make tables` runs `python tools/tables.py --out tables`) and read with `romslice.tables`.
 
 ## Conditions
 
@@ -26,7 +26,7 @@ Source and bulk sit on the same rail, so the supply has no effect on the device 
 | id_per_w | A/um | drain current per um of width |
 | gm_id | 1/V | gm/ID |
 | ft_hz | Hz | gm / (2 pi Cgg) |
-| gm_gds | | intrinsic gain gm/gds |
+| gm_gds | V/V | intrinsic gain |
 | vth | V | model threshold at the bias point |
 | vdsat | V | model saturation voltage |
 | cgg_per_w | F/um | gate capacitance per um of width |
@@ -46,9 +46,9 @@ nfet.lookup(0.5, 15, "vgs")         # 0.713 V
 nfet.gm_id_range(0.5)               # (0.79, 27.0), the gm/ID values lookup accepts
 ```
 
-`lookup(length, gm_id, column)` interpolates linearly in gm/ID. Because gm/ID takes most values twice over the sweep, we use only the strong-inversion branch: starting at VGS 1.8 V we walk down in VGS as long as gm/ID keeps rising, and the rows passed form the branch. For the nfet this is the whole sweep, because gm/ID peaks at VGS 0. The pfet model has a hump in weak inversion at most lengths, where gm/ID falls, rises again by up to a unit and then falls for good. The branch then starts at the top of the hump and the highest gm/ID on offer is well below the weak-inversion peak (17.6 instead of 31.7 for the pfet at L 2 in tt). A length that is not tabled, a gm/ID outside the branch or an unknown column raises `TableError`.
+`lookup(length, gm_id, column)` interpolates linearly in gm/ID. Because gm/ID takes most values twice over the sweep, we use only the strong-inversion branch: starting at VGS 1.8 V we walk down in VGS as long as gm/ID keeps rising, and the rows passed form the branch. For the nfet this is the whole sweep, because gm/ID peaks at VGS 0. The pfet model has a hump in weak inversion at several lengths and corners (all five lengths in ss), where gm/ID falls, rises again a little and then falls for good. The branch then starts at the top of the hump and the highest gm/ID on offer is well below the weak-inversion peak (17.6 instead of 31.7 for the pfet at L 2 in tt). A length that is not tabled, a gm/ID outside the branch or an unknown column raises `TableError`.
 
-Note that the largest gm/ID values in the ff table (gm/ID 20, VGS 0.2 to 0.6 V) are deep in weak inversion, at a few nA/um or less.
+Note that the largest gm/ID values in the ff table (gm/ID 20, VGS 0.2 to 0.6 V) are deep in weak inversion, at about 20 nA/um or less.
 
 ## Summary
 
