@@ -81,6 +81,11 @@ def read_raw(path, plot=None):
             position += 1
         if position >= len(content):
             break
+        if plots and not content.startswith(b"Title:", position):
+            raise RawFileError(
+                f"{path}: {len(content) - position} unexpected bytes after the data of plot "
+                f"{plots[-1].plotname!r}"
+            )
         raw, position = _read_plot(content, position, path)
         plots.append(raw)
     if not plots:

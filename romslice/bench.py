@@ -1,0 +1,191 @@
+"""Figures of the channel, yield, start-up and recovery benches, read from their waveforms."""
+
+import argparse
+import os
+import sys
+
+import numpy as np
+
+from romslice.commonmode import sample_before_edges, sample_times, settle_time
+from romslice.delay import crossings, read_cycles, rising_edges, worst
+from romslice.rawfile import read_raw
+
+RATIO = 0.55
+WAVES = "wave.raw"
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def check_log(folder):
+    # ngspice falls back to a transient operating point without saying so in the
+    # waveforms, and that leaves both latches in an arbitrary state.
+    log = os.path.join(folder, "run.log")
+    if not os.path.isfile(log):
+        raise BenchError(f"no ngspice log at {log}")
+    with open(log, errors="replace") as handle:
+        text = handle.read()
+    if "Transient op started" in text:
+        raise BenchError("the operating point did not converge (transient op was used)")
+    for line in text.splitlines():
+        if line.startswith("Error") or "simulation(s) aborted" in line:
+            raise BenchError(f"ngspice reported: {line.strip()}")
+
+
+def supply(raw):
+    vdda = raw["vdda"]
+    return float(np.median(vdda))
+
+
+def expected_flags(raw, edges):
+    # The decision is judged against the ideal sources: flag is due when the
+    # tap, at its nominal ratio, sat below the reference at the edge.
+    t = raw["time"]
+    vtap = RATIO * np.interp(edges, t, raw["vrail"])
+    vref = np.interp(edges, t, raw["vrefs"])
+    return [int(tap < ref) for tap, ref in zip(vtap, vref)]
+
+
+def judge(raw):
+    t = raw["time"]
+    vdd = supply(raw)
+    edges = rising_edges(t, raw["clk"], vdd)
+    reading = read_cycles(t, raw["clk"], raw["flag"], raw["flag_n"], vdd,
+                          expected_flags(raw, edges))
+    return vdd, reading
+
+
+def common_mode(raw):
+    return (raw["xdut.outp"] + raw["xdut.outm"]) / 2 - raw["xdut.vcmref"]
+
+
+def supply_current(raw, start):
+    t = raw["time"]
+    keep = t >= start
+    if np.count_nonzero(keep) < 2:
+        raise BenchError("no waveform left for the current average")
+    current = -(raw["i(vdd)"] + raw["i(vrail)"])[keep]
+    return float(np.trapezoid(current, t[keep]) / (t[keep][-1] - t[keep][0]))
+
+
+def channel(folder, first_alternating=20, current_cycles=40):
+    raw = read_raw(os.path.join(folder, WAVES))
+    vdd, reading = judge(raw)
+    cycles = reading.cycles
+    if len(cycles) < first_alternating + 2:
+        raise BenchError(f"only {len(cycles)} judged cycles")
+    alternating = cycles[first_alternating:]
+    t = raw["time"]
+    period = float(np.median(np.diff([cycle.edge for cycle in cycles])))
+
+    cm = common_mode(raw)
+    times = sample_times(t, raw["clk"], vdd)
+    samples = sample_before_edges(t, raw["clk"], vdd, cm)
+    window = times > alternating[0].edge
+    if not np.any(window):
+        raise BenchError("no common-mode sample in the alternating cycles")
+
+    # Lowest common mode while the latch evaluates, i.e. the kickback dip.
+    high = (raw["clk"] > 0.5 * vdd) & (t > alternating[0].edge)
+    figures = {
+        "wrong": reading.wrong,
+        "delay_ns": worst([cycle.delay for cycle in alternating if cycle.right]) * 1e9,
+        "cm_error_mv": float(np.max(np.abs(samples[window]))) * 1e3,
+        "cm_sampled_min_mv": float(np.min(samples[window])) * 1e3,
+        "cm_eval_min_mv": float(np.min(cm[high])) * 1e3,
+        "idd_ma": supply_current(raw, t[-1] - current_cycles * period) * 1e3,
+    }
+    return figures, reading
+
+
+def held_glitches(raw, vdd, cycles):
+    """Cycles that hold the previous decision but whose flag crossed half the supply."""
+    t = raw["time"]
+    found = []
+    for previous, cycle, following in zip(cycles, cycles[1:], cycles[2:] + [None]):
+        if cycle.expected != previous.expected:
+            continue
+        stop = following.edge if following else t[-1]
+        for name in ("flag", "flag_n"):
+            times = np.concatenate([crossings(t, raw[name], 0.5 * vdd, rising)
+                                    for rising in (True, False)])
+            if np.any((times > cycle.edge) & (times < stop)):
+                found.append(cycle)
+                break
+    return found
+
+
+def yield_bench(folder, settle_cycles=10, limit_ns=1.2):
+    raw = read_raw(os.path.join(folder, WAVES))
+    vdd, reading = judge(raw)
+    judged = reading.cycles[settle_cycles:]
+    if not judged:
+        raise BenchError("no judged cycle after the settling clocks")
+    late = [cycle for cycle in judged if cycle.delay is not None and cycle.delay > limit_ns * 1e-9]
+    glitched = held_glitches(raw, vdd, reading.cycles[settle_cycles - 1:])
+    wrong = [cycle for cycle in judged if not cycle.right or cycle in glitched]
+    return {"miss": int(bool(late or wrong)), "wrong": len(wrong), "late": len(late),
+            "delay_ns": worst([cycle.delay for cycle in judged if cycle.right]) * 1e9}, reading
+
+
+def startup(folder, level=0.9):
+    raw = read_raw(os.path.join(folder, WAVES))
+    t = raw["time"]
+    vdda = raw["vdda"]
+    final = float(np.max(vdda))
+    above = np.nonzero(vdda >= level * final)[0]
+    if above.size == 0:
+        raise BenchError("vdda never reaches 90% of its final value")
+    start = float(t[above[0]])
+    cm = common_mode(raw)
+    times = sample_times(t, raw["clk"], final)
+    samples = sample_before_edges(t, raw["clk"], final, cm)
+    return {"settle_ns": settle_time(times, samples, start) * 1e9}, None
+
+
+def recovery(folder, first_cycle):
+    raw = read_raw(os.path.join(folder, WAVES))
+    vdd, reading = judge(raw)
+    if len(reading.cycles) <= first_cycle:
+        raise BenchError(f"only {len(reading.cycles)} judged cycles")
+    cycle = reading.cycles[first_cycle]
+    figures = {"wrong": int(not cycle.right)}
+    if cycle.right:
+        if cycle.delay is None:
+            raise BenchError("the first decision after the return did not move the flag")
+        figures["delay_ns"] = cycle.delay * 1e9
+    return figures, reading
+
+
+BENCHES = {
+    "channel": lambda folder, args: channel(folder),
+    "yield": lambda folder, args: yield_bench(folder),
+    "startup": lambda folder, args: startup(folder),
+    "recovery": lambda folder, args: recovery(folder, args.first_cycle),
+}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--first-cycle", type=int, default=20,
+                        help="recovery: index of the first decision after the return")
+    args = parser.parse_args(argv)
+    try:
+        check_log(args.folder)
+        figures, reading = BENCHES[args.bench](args.folder, args)
+    except Exception as error:  # every failure must fail the bench, never print a figure
+        print(f"{args.bench}: {type(error).__name__}: {error}", file=sys.stderr)
+        return 1
+    if reading is not None and reading.unjudged:
+        print(f"note: {len(reading.unjudged)} edge(s) at the end of the run not judged",
+              file=sys.stderr)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

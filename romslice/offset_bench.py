@@ -1,0 +1,40 @@
+"""Offset bench of one sign-off sample: builds the deck from the sign-off header and cells."""
+
+import os
+import sys
+
+from romslice import offset
+from romslice.sim import inline
+
+DECK = "benches/offset.sp"
+PERIOD = 2.5e-9
+
+
+def build(root, header_path, netlist_path):
+    with open(os.path.join(root, DECK)) as handle:
+        lines = handle.read().splitlines()
+    parts = [lines[0]]
+    for path in (header_path, netlist_path):
+        with open(path) as handle:
+            parts.append(handle.read())
+    parts.extend(inline(lines[1:]))
+    return "\n".join(parts) + "\n"
+
+
+def main():
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        folder = os.environ["SIGNOFF_DIR"]
+    except KeyError as missing:
+        print(f"offset_bench: {missing} is not set", file=sys.stderr)
+        return 1
+    deck = os.path.join(folder, "offset.sp")
+    with open(deck, "w") as handle:
+        handle.write(build(os.getcwd(), header, netlist))
+    return offset.main(["--deck", deck, "--source", "vin", "--clock-period", str(PERIOD),
+                        "--out", os.path.join(folder, "bisection.log")])
+
+
+if __name__ == "__main__":
+    sys.exit(main())
