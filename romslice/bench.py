@@ -7,7 +7,7 @@ import sys
 import numpy as np
 
 from romslice.commonmode import sample_before_edges, sample_times, settle_time
-from romslice.delay import crossings, read_cycles, rising_edges, worst
+from romslice.delay import ClockEdgeError, crossings, read_cycles, rising_edges, worst
 from romslice.rawfile import read_raw
 
 RATIO = 0.55
@@ -29,13 +29,20 @@ def check_log(folder):
     if "Transient op started" in text:
         raise BenchError("the operating point did not converge (transient op was used)")
     for line in text.splitlines():
-        if line.startswith("Error") or "simulation(s) aborted" in line:
+        if line.strip().lower().startswith("error") or "simulation(s) aborted" in line:
             raise BenchError(f"ngspice reported: {line.strip()}")
 
 
 def supply(raw):
     vdda = raw["vdda"]
     return float(np.median(vdda))
+
+
+def nominal_supply(raw):
+    # The supply the corner asks for; the clock source runs at it from t = 0.
+    if "SIGNOFF_VDD" in os.environ:
+        return float(os.environ["SIGNOFF_VDD"])
+    return float(np.max(raw["clk"]))
 
 
 def expected_flags(raw, edges):
@@ -82,7 +89,7 @@ def channel(folder, first_alternating=20, current_cycles=40):
     cm = common_mode(raw)
     times = sample_times(t, raw["clk"], vdd)
     samples = sample_before_edges(t, raw["clk"], vdd, cm)
-    window = times > alternating[0].edge
+    window = times > alternating[0].edge - period / 2
     if not np.any(window):
         raise BenchError("no common-mode sample in the alternating cycles")
 
@@ -99,14 +106,15 @@ def channel(folder, first_alternating=20, current_cycles=40):
     return figures, reading
 
 
-def held_glitches(raw, vdd, cycles):
+def held_glitches(raw, vdd, cycles, unjudged=()):
     """Cycles that hold the previous decision but whose flag crossed half the supply."""
     t = raw["time"]
+    end = unjudged[0] if unjudged else t[-1]
     found = []
     for previous, cycle, following in zip(cycles, cycles[1:], cycles[2:] + [None]):
         if cycle.expected != previous.expected:
             continue
-        stop = following.edge if following else t[-1]
+        stop = following.edge if following else end
         for name in ("flag", "flag_n"):
             times = np.concatenate([crossings(t, raw[name], 0.5 * vdd, rising)
                                     for rising in (True, False)])
@@ -118,22 +126,31 @@ def held_glitches(raw, vdd, cycles):
 
 def yield_bench(folder, settle_cycles=10, limit_ns=1.2):
     raw = read_raw(os.path.join(folder, WAVES))
-    vdd, reading = judge(raw)
+    try:
+        vdd, reading = judge(raw)
+    except ClockEdgeError as error:
+        # Outputs still moving after the clock fell are later than half a period,
+        # so the seed has missed; the bench clock itself is known to be upright.
+        print(f"yield: late decision: {error}", file=sys.stderr)
+        return {"miss": 1}, None
     judged = reading.cycles[settle_cycles:]
     if not judged:
         raise BenchError("no judged cycle after the settling clocks")
     late = [cycle for cycle in judged if cycle.delay is not None and cycle.delay > limit_ns * 1e-9]
-    glitched = held_glitches(raw, vdd, reading.cycles[settle_cycles - 1:])
+    glitched = held_glitches(raw, vdd, reading.cycles[settle_cycles - 1:], reading.unjudged)
     wrong = [cycle for cycle in judged if not cycle.right or cycle in glitched]
-    return {"miss": int(bool(late or wrong)), "wrong": len(wrong), "late": len(late),
-            "delay_ns": worst([cycle.delay for cycle in judged if cycle.right]) * 1e9}, reading
+    figures = {"miss": int(bool(late or wrong)), "wrong": len(wrong), "late": len(late)}
+    delays = [cycle.delay for cycle in judged if cycle.right and cycle.delay is not None]
+    if delays:
+        figures["delay_ns"] = max(delays) * 1e9
+    return figures, reading
 
 
 def startup(folder, level=0.9):
     raw = read_raw(os.path.join(folder, WAVES))
     t = raw["time"]
     vdda = raw["vdda"]
-    final = float(np.max(vdda))
+    final = nominal_supply(raw)
     above = np.nonzero(vdda >= level * final)[0]
     if above.size == 0:
         raise BenchError("vdda never reaches 90% of its final value")
@@ -176,6 +193,9 @@ def main(argv=None):
     try:
         check_log(args.folder)
         figures, reading = BENCHES[args.bench](args.folder, args)
+        bad = [name for name, value in figures.items() if not np.isfinite(value)]
+        if bad:
+            raise BenchError(f"figures not finite: {', '.join(bad)}")
     except Exception as error:  # every failure must fail the bench, never print a figure
         print(f"{args.bench}: {type(error).__name__}: {error}", file=sys.stderr)
         return 1
