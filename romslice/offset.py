@@ -14,7 +14,7 @@ from romslice.delay import DelayError, decisions
 
 LIBRARY_PATHS = ("/usr/local/lib/libngspice.so.0", "/usr/local/lib/libngspice.so")
 SPICEINIT = Path(__file__).resolve().parent.parent / ".spiceinit"
-PERIODS = 6
+PERIODS = 12
 JUDGED_EDGES = 4
 FAILURE = re.compile(r"\berror\b|aborted|timestep too small|cannot recover", re.IGNORECASE)
 

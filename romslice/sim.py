@@ -75,7 +75,7 @@ def run(deck, folder, process, vdd, temp, seed=None, params=None, post=None):
             raise SimError(f"post script {post} failed")
         output.append(completed.stdout)
     with open(os.path.join(folder, "run.log")) as handle:
-        figures = [line for line in handle if re.match(r"^[a-z_]+ = ", line)]
+        figures = [line for line in handle if re.match(r"^[a-z_][a-z0-9_]* = ", line)]
     return "".join(figures) + "".join(output)
 
 

@@ -1,5 +1,5 @@
 * romslice common-mode feedback: tracking diodes, sense pair, load-bias diode at vcmc
-.subckt cmfb outp outm vcmc vbp vcmref vbn vdda vssa
+.subckt cmfb outp outm outmid vcmc vbp vcmref vbn vdda vssa
 
 * tracking current I_T = 20 uA, from vbn through a PMOS mirror
 xtfeed tfeed vbn vssa vssa sky130_fd_pr__nfet_01v8 w=7 l=1 ad=1.02 as=2.03 pd=7.58 ps=15.16
@@ -35,12 +35,16 @@ xsink vcmc vbn vssa vssa sky130_fd_pr__nfet_01v8 w=7 l=1 ad=1.02 as=2.03 pd=7.58
 xldiode1 vcmc vcmc vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xldiode2 vcmc vcmc vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* slow path, integrates I_S - I_R on the fixed-load gates at vbp
-* The copy is one unit of the two-unit sense diode and the reference is one device of the pair, so vbp
-* rests exactly where I_S equals I_R. vbp sits at the level of the sense node because the
-* fixed loads run at the diodes' current density, so every device here sees its partner's
-* drain voltage and the PMOS output conductance drops out of the balance.
-xicopy vbp sense vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* slow path, integrates the linear common mode at outmid against vcmref on vbp
+* The midpoint pair and its diode copy the sense branch, so at balance the copy and the
+* reference device carry one unit each and every compared pair sees its partner's drain
+* voltage. Sensing the midpoint keeps the integrator right when one output is cut off
+* after a deep droop, where the square-law pair reads the common mode far too high.
+xmidp msense outmid vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmidm msense outmid vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmdiode1 msense msense vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmdiode2 msense msense vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xicopy vbp msense vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xiref vbp vcmref vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * integrating capacitor, about 1 pF; puts the slow path's zero near 40 MHz
@@ -50,5 +54,6 @@ xicap vssa vbp vssa vssa sky130_fd_pr__nfet_01v8 w=11 l=11 ad=3.19 as=3.19 pd=22
 * wire load estimates
 cw_vcmc vcmc vssa 2f
 cw_sense sense vssa 2f
+cw_msense msense vssa 2f
 cw_vcmref vcmref vssa 2f
 .ends cmfb

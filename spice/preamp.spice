@@ -1,5 +1,5 @@
 * romslice preamplifier: NMOS pair, split PMOS loads, resistive differential load
-.subckt preamp inp inm outp outm vcmc vbp vbn vdda vssa
+.subckt preamp inp inm outp outm outmid vcmc vbp vbn vdda vssa
 
 * tail, 200 uA from the 20 uA diode (10x, same L 1)
 * W 70 keeps Vdsat near 0.1 V for the 0.13 V left at 0.88 V input, ss, 0 C
@@ -7,8 +7,8 @@ xtail tail vbn vssa vssa sky130_fd_pr__nfet_01v8 w=70 l=1 ad=10.15 as=12.18 pd=7
 
 * input pair, 100 uA each; L 0.5 for matching, gm/ID near 14 (nfet tables, L 0.5)
 * inm carries vtap and drives outp, so a droop raises outp
-xinp outm inp tail vssa sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=2.32 as=3.48 pd=17.16 ps=25.74
-xinm outp inm tail vssa sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xinp outm inp tail vssa sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=1.45 as=2.18 pd=10.58 ps=15.87
+xinm outp inm tail vssa sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=1.45 as=2.18 pd=10.58 ps=15.87
 
 * fixed loads, 80 uA each, gates on the slow-path integrator in cmfb
 * L 0.25 W 20 gives 4 uA/um, the density of the diodes in cmfb, so vbp rests at their
@@ -23,8 +23,10 @@ xctlp2 outp vcmc vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd
 xctlm1 outm vcmc vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xctlm2 outm vcmc vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* differential load, sets the gain to about 7 and carries no common-mode current
-xrdiff outp outm vssa sky130_fd_pr__res_high_po w=0.5 l=18
+* differential load in two halves, sets the gain to about 7 and carries no common-mode
+* current; the midpoint outmid is the linear average of the outputs
+xrdiffp outp outmid vssa sky130_fd_pr__res_high_po w=0.5 l=14
+xrdiffm outmid outm vssa sky130_fd_pr__res_high_po w=0.5 l=14
 
 * wire load estimates
 cw_outp outp vssa 5f

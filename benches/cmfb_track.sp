@@ -1,0 +1,40 @@
+romslice CMFB tracking bench: the output common mode follows vcmref when vcmref is moved
+
+vdd vdda 0 {vdd}
+iib vdda ibias 20u
+rib vdda ibias 1meg
+cib ibias 0 100f
+vrefs vrefs 0 {0.55*vtrip}
+rref vrefs vref 10k
+vrail vrail 0 {vtrip}
+vclk clk 0 0
+
+xdivider vrail vtap 0 divider
+xbias ibias vbn vdda 0 bias
+xpreamp vref vtap outp outm outmid vcmc vbp vbn vdda 0 preamp
+xcmfb outp outm outmid vcmc vbp vcmref vbn vdda 0 cmfb
+xlatch clk outp outm droop_n clear_n vdda 0 strongarm
+
+* moves vcmref by about 20 mV through the tracking diodes
+ishift vdda vcmref dc 0
+
+.control
+set num_threads=1
+optran 1 1 1 0 10u 0
+op
+let const.cm0 = (v(outp)+v(outm))/2
+let const.ref0 = v(vcmref)
+alter ishift dc=3u
+op
+let cm1 = (v(outp)+v(outm))/2
+let ref1 = v(vcmref)
+let shift_mv = 1000*(ref1 - ref0)
+print shift_mv
+if abs(ref1 - ref0) < 5m
+  echo "error: vcmref moved by less than 5 mV"
+  quit 1
+end
+let cmfb_track = (cm1 - cm0)/(ref1 - ref0)
+print cmfb_track
+.endc
+.end

@@ -1,0 +1,29 @@
+romslice recovery bench from a quiet high rail: 20 clocks at 1.95 V with vtrip 1.6 V, then 10 mV below
+.include spice/core.spice
+.include spice/romslice.spice
+
+vdd vdda 0 {vdd}
+iib vdda ibias 20u
+rib vdda ibias 1meg
+cib ibias 0 100f
+* the threshold is the lowest, 1.6 V, whatever the corner, so the rail sits 190 mV over it
+vrefs vrefs 0 0.88
+rref vrefs vref 10k
+
+* the rail drops 0.1 ns after the 20th rising edge, which decides at the 21st
+vrail vrail 0 pwl(0 1.95 48.125n 1.95 48.175n {1.6-0.01/0.55})
+
+vclk clks 0 pulse(0 {vdd} 0.5n 50p 50p 1.2n 2.5n)
+rclk clks clk 200
+
+xdut vdda 0 vrail vref ibias clk flag flag_n romslice
+cflag flag 0 10f
+cflag_n flag_n 0 10f
+
+.control
+set num_threads=1
+save v(clk) v(flag) v(flag_n) v(vrail) v(vrefs) v(vdda)
+tran 5p 58.5n
+write wave.raw v(clk) v(flag) v(flag_n) v(vrail) v(vrefs) v(vdda)
+.endc
+.end
