@@ -29,7 +29,7 @@ iinj 0 vcmc dc 0 ac 0
 
 * decided state for the clock-high runs
 * Gmin stepping drops the nodeset and can land on the metastable point, so the
-* clock-high runs also hold the decision with 100 kOhm pulls. They are open in
+* clock-high runs also hold the decision with 30 kOhm pulls. They are open in
 * reset and carry no current once the latch has decided.
 .nodeset v(droop_n)=0 v(clear_n)={vdd}
 rhold_low droop_n 0 1e12
@@ -59,8 +59,8 @@ set reset_current = $curplot
 
 * evaluation, clock high, droop_n decided low
 alter vclk dc=$&clock_high
-alter rhold_low r=100k
-alter rhold_high r=100k
+alter rhold_low r=30k
+alter rhold_high r=30k
 alter vinj acmag=1
 alter iinj acmag=0
 op

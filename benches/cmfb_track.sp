@@ -22,19 +22,16 @@ ishift vdda vcmref dc 0
 set num_threads=1
 optran 1 1 1 0 10u 0
 op
-let const.cm0 = (v(outp)+v(outm))/2
-let const.ref0 = v(vcmref)
 alter ishift dc=3u
 op
-let cm1 = (v(outp)+v(outm))/2
-let ref1 = v(vcmref)
-let shift_mv = 1000*(ref1 - ref0)
+let shift_mv = 1000*(op2.v(vcmref) - op1.v(vcmref))
 print shift_mv
-if abs(ref1 - ref0) < 5m
+if abs(shift_mv) < 5
   echo "error: vcmref moved by less than 5 mV"
   quit 1
 end
-let cmfb_track = (cm1 - cm0)/(ref1 - ref0)
+let cm_shift_mv = 500*(op2.v(outp) + op2.v(outm) - op1.v(outp) - op1.v(outm))
+let cmfb_track = cm_shift_mv/shift_mv
 print cmfb_track
 .endc
 .end

@@ -16,12 +16,13 @@ xtrack2 vcmref vcmref vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=
 xsensep sense outp vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsensem sense outm vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* sense mirror, I_S into vcmc, in PMOS units of 2/0.25 (10 uA each at balance)
-* Sized as the load-bias diode, so sense and vcmc sit at one level.
-xsdiode1 sense sense vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsdiode2 sense sense vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xscopy1 vcmc sense vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xscopy2 vcmc sense vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* sense mirror, I_S into vcmc, in PMOS units of 2/0.15 (10 uA each at balance)
+* Sized as the load-bias diode, so sense and vcmc sit at one level. L 0.15 keeps the
+* fast path's poles near 1 GHz; the slow path takes up the static error this L costs.
+xsdiode1 sense sense vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsdiode2 sense sense vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xscopy1 vcmc sense vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xscopy2 vcmc sense vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * reference pair on vcmref, sinks the I_T share at vcmc
 * With the outputs at vcmref it draws exactly the sense current, so vcmref sets the target.
@@ -32,8 +33,8 @@ xrefm vcmc vcmref vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12
 xsink vcmc vbn vssa vssa sky130_fd_pr__nfet_01v8 w=7 l=1 ad=1.02 as=2.03 pd=7.58 ps=15.16
 
 * load-bias diode, carries I_L0 + I_R - I_S
-xldiode1 vcmc vcmc vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xldiode2 vcmc vcmc vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xldiode1 vcmc vcmc vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xldiode2 vcmc vcmc vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * slow path, integrates the linear common mode at outmid against vcmref on vbp
 * The midpoint pair and its diode copy the sense branch, so at balance the copy and the
@@ -47,9 +48,11 @@ xmdiode2 msense msense vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0
 xicopy vbp msense vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xiref vbp vcmref vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* integrating capacitor, about 1 pF; puts the slow path's zero near 40 MHz
+* integrating capacitor, about 0.3 pF; puts the slow path's zero near 150 MHz (estimate)
+* A larger capacitor leaves the square-law error of a 50 mV input in place for many
+* cycles after the input returns (77 mV at 4 pF, 33 mV at 0.5 pF, ss, 100 C).
 * On vssa so vbp starts low at power-up and the outputs rise first.
-xicap vssa vbp vssa vssa sky130_fd_pr__nfet_01v8 w=11 l=11 ad=3.19 as=3.19 pd=22.58 ps=22.58
+xicap vssa vbp vssa vssa sky130_fd_pr__nfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * wire load estimates
 cw_vcmc vcmc vssa 2f
