@@ -1,0 +1,39 @@
+# romslice: tables, channel simulation, mismatch and checks
+
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+CORNER ?= tt
+VDD ?= 1.8
+TEMP ?= 27
+SEEDS ?= 40
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: setup tables sim mc check test signoff gds drc lvs pex datasheet
+
+setup:
+	bash tools/setup.sh
+
+tables:
+	$(PYTHON) tools/tables.py --out tables
+
+sim:
+	$(PYTHON) -m romslice.sim benches/channel.sp --process $(CORNER) --vdd $(VDD) --temp $(TEMP) \
+		--post channel --folder build/sim/$(CORNER)_$(VDD)_$(TEMP)
+
+mc:
+	$(PYTHON) -m romslice.mc --seeds $(SEEDS)
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
+	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+
+check: test signoff
+
+# Layout, extraction and the datasheet are not built yet (see signoff/pending).
+gds drc lvs pex datasheet:
+	@echo "make $@: not built yet"; exit 1

@@ -1,0 +1,75 @@
+# Design notes
+
+Each entry is a design failure met while building the channel, with its cause and the fix. Figures come from schematic simulations named in the entry.
+
+## Output common mode with replica-biased fixed loads
+
+The first CMFB split each PMOS load into a fixed part of 80 uA, mirrored from a PMOS diode in a one-fifth replica of the preamplifier half-circuit, and a 20 uA part controlled from vcmc. The operating point of bias, preamp and cmfb at zero input put the output common mode 63 mV under vcmref at tt, 1.8 V, 27 C and 141 mV under it at ss, 1.5 V, 0 C.
+
+Cause: the replica diode sits at V_SD = V_SG (1.16 V at ss, 0 C) while the loads sit at vdda - vcmref (0.66 V), and the pfet's output conductance at L 0.5 made the fixed part 20 to 30% short. The fast loop closes the difference only down to dI/(gm_sense), about 8 mV/uA with a loop fast enough for the kickback, so a few microamps of load error already miss the 30 mV row.
+
+Fix: the fixed part's gate is now driven by a slow integrating path (a copy of the sense current against one reference device, on a 1 pF capacitor at vbp). The integrator forces I_S = I_R at DC, whatever the load currents are, and the fast path through vcmc is unchanged.
+
+## Integrator node away from the diode level
+
+The first integrating path took a PMOS copy of the load-bias diode at vcmc into a node that drove the fixed-load diode through an NMOS. The same operating point left 20 to 47 mV of error.
+
+Cause: the copy's drain sat at about 0.8 V while the diode's sat at V_SG, and the pfet at L 0.25 moves by 20% or more over that difference.
+
+Fix: integrate directly on vbp, pulled up by a copy of the sense diode and down by a reference device on vcmref. The fixed loads run at the diodes' current density, so vbp rests at the level of the sense node and every compared pair sees matched drain voltages.
+
+## Half-width copy
+
+With the copy drawn as one 2/0.25 device against a 4/0.25 diode the error was still 15 to 36 mV low at every corner.
+
+Cause: the narrow-width effect makes a 2 um device carry less than half of a 4 um one.
+
+Fix: every PMOS of the fast path and the slow-path copy is built from one unit, 2/0.25, repeated. The error at zero input is now 4 mV or less at all five corners, across the input common-mode range of 0.88 to 1.07 V.
+
+## Common mode collapses after a deep droop
+
+With the slow path on a copy of the square-law sense current, the recovery bench (20 clocks at 0.7 vtrip, then 10 mV above the threshold) decided wrong at the first edge after the return at every corner. At tt the outputs sat at 1.11 V and 0.21 V during the droop, a common mode of 0.66 V against vcmref at 0.95 V, and were still 89 mV the wrong way round at the edge.
+
+Cause: with one output cut off, the pseudo-differential pair sees only the high output and reads the common mode far too high, so both paths pull the outputs down. After the return the common mode climbs back at the 20 uA that the controlled loads have in hand.
+
+Fix: the differential load resistor is split in two, and the slow path senses its midpoint (`outmid`), the linear average of the outputs. The integrator now holds the true common mode during the droop, and recovery passes at every corner.
+
+## Recovery limited by the tap's capacitance
+
+With the midpoint fix, recovery still failed at ss with a 16/0.5 um input pair (input capacitance 41 to 50 fF from the preamplifier AC bench). At ss, 1.5 V, 0 C the tap was still 5 mV short of its final value at the edge and the outputs 31 mV the wrong way round.
+
+Cause: 11 kOhm of divider at the high resistor corner into the pair's Cgs and its Miller-multiplied Cgd.
+
+Fix: a 10/0.5 um pair. The choice is a trade against the offset row, measured with `make mc SEEDS=40` at tt, 1.5 V:
+
+| input pair | offset sigma | recovery |
+|---|---|---|
+| 8/0.5 | 6.09 mV | right at every corner |
+| 10/0.5 | 5.45 mV | fails at ss, 100 C only |
+| 12/0.5 | 5.00 mV | fails at tt and both ss corners |
+
+The faster slow path of the next note then made 10/0.5 recover at every corner. A PMOS neutralizing device from each input to the opposite output was tried and raised the input capacitance from 35 to 37 to 43 fF, because its gate-to-well capacitance outweighs the Miller charge it returns, so it was taken out.
+
+## Common mode after a 50 mV input
+
+`channel` read 47 to 60 mV of common-mode error at ss, 1.5 V, 100 C, all of it in the first sample of the alternating cycles. The input had just stepped from +50 mV to -10 mV.
+
+Cause: at 50 mV the outputs swing about 300 mV apart, and the square-law sense pair reads the common mode high by about V_d^2/(8 V_ov). The slow path corrects that during the 10 cycles, and its correction is left over once the swing is small. With 1 pF it decayed over several cycles (77 mV with 4 pF).
+
+Fix: the integrating capacitor is now 0.3 pF. Alone, that cut the phase margin at ff, 1.95 V, 0 C to 51 degrees, so the fast path's PMOS units went from 2/0.25 to 2/0.15, which moves its poles from about 0.77 GHz to 1 GHz and more. The error is now 18.9 mV at worst and the margin 98 degrees. The shorter controlled loads raised the offset sigma from 5.45 to 5.72 mV.
+
+## Offset steps that disagree
+
+`make mc SEEDS=40` failed one seed in 40 with the plan's 6-clock steps: at -3.98 mV the last four decisions read 0 0 1 1.
+
+Cause: every step starts from a fresh operating point, and the threshold drifts by some tens of microvolts while the bias filter (20 kOhm and 0.4 pF) and the integrator settle into the clocked state. At the last bisection steps that drift is larger than the step. With 8 clocks another seed still disagreed.
+
+Fix: each step runs 12 clocks and decides on the last 4. All 40 seeds agree.
+
+## Forced decision in the loop bench
+
+`cmfb_loop` could not hold the forced decision at ff, 1.95 V, 0 C once the fast path used 0.15 um devices.
+
+Cause: the operating point with the clock high drops the nodeset during gmin stepping, and the 100 kOhm pulls that hold the decision were too weak there.
+
+Fix: 30 kOhm pulls. They carry no current once the latch has decided, and the bench still checks the state of each operating point.
