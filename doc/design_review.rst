@@ -44,7 +44,7 @@ First review
      - A bisection step whose transient stops early keeps the previous decision and shifts the offset by up to 40/2^(k-1) mV at step k.
      - breaks offset_sigma
      - Each step destroys the previous plots, alters the input source with no reset and runs 12 clocks, deciding on the last 4 (6 clocks left the threshold drifting, see the design notes). A step that stops early or whose decisions disagree fails the seed. Two end checks, then 10 steps.
-     - ``tests/test_bisection.py`` (no decision raises, disagreeing decisions raise, one seed twice gives one offset, a deck that stops early exits non-zero).
+     - ``tests/test_bisection.py`` (no decision raises, disagreeing decisions raise, one seed twice gives one offset, a deck that stops early exits non-zero). ``offset`` reads the threshold of the tap-side input device at zero input before and after the search and fails the seed if it moved.
    * - R7
      - With loads nearly off after a saturating droop, the low output recharges at about 22 uA and misses the next edge.
      - breaks per-cycle function

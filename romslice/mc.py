@@ -10,7 +10,7 @@ import sys
 import numpy as np
 
 from romslice.corner import header
-from romslice.offset_bench import DECK, PERIOD
+from romslice.offset_bench import DECK, PERIOD, PROBE
 from romslice.sim import ROOT, SPICEINIT, cells, inline
 
 RESULT = re.compile(r"^offset_mv = (\S+)$", re.MULTILINE)
@@ -33,7 +33,8 @@ def run_seed(seed, folder, process, vdd, temp, vtrip):
         handle.write(seed_deck(seed, process, vdd, temp, vtrip))
     completed = subprocess.run(
         [sys.executable, "-m", "romslice.offset", "--deck", deck, "--source", "vin",
-         "--clock-period", str(PERIOD), "--out", os.path.join(folder, "bisection.log")],
+         "--clock-period", str(PERIOD), "--probe", PROBE,
+         "--out", os.path.join(folder, "bisection.log")],
         cwd=ROOT, capture_output=True, text=True)
     match = RESULT.search(completed.stdout)
     if completed.returncode != 0 or not match:

@@ -185,6 +185,14 @@ class OffsetBench:
         self.log.append(f"vin_mv = {value * 1e3:+.6f} decisions = {' '.join(map(str, levels))}")
         return levels
 
+    def probe(self, expression):
+        """Operating-point value of an expression at zero input, such as a device's threshold."""
+        self._require("destroy all")
+        self._require(f"alter {self.source} dc=0")
+        self._require("op")
+        self._require(f"let probe_value = {expression}")
+        return float(self.simulator.vector("probe_value")[0])
+
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
@@ -196,12 +204,21 @@ def main(argv=None):
     parser.add_argument("--high", type=float, default=0.040)
     # Ten steps after the two end checks give a 78 uV interval over +-40 mV.
     parser.add_argument("--steps", type=int, default=10)
+    parser.add_argument("--probe", help="a value that must not change over the search, "
+                        "e.g. an input device's threshold, which shows the draw is kept")
     args = parser.parse_args(argv)
 
     bench = None
     try:
         bench = OffsetBench(Ngspice(), args.deck, args.source, args.clock_period)
+        before = bench.probe(args.probe) if args.probe else None
         offset = bisect_offset(bench.decide, args.low, args.high, args.steps)
+        if args.probe:
+            after = bench.probe(args.probe)
+            bench.log.append(f"probe = {before:.9g} before, {after:.9g} after")
+            if not np.isclose(before, after, rtol=1e-9, atol=0.0):
+                raise NgspiceError(f"{args.probe} moved from {before:.9g} to {after:.9g} "
+                                   "during the search, so the mismatch draw was not kept")
     except (NgspiceError, BisectionError) as error:
         reason = str(error)
         if bench is not None and bench.reason and bench.reason not in reason:

@@ -8,6 +8,7 @@ from romslice.sim import inline
 
 DECK = "benches/offset.sp"
 PERIOD = 2.5e-9
+PROBE = "@m.xdut.xcore.xpreamp.xinm.msky130_fd_pr__nfet_01v8[vth]"
 
 
 def build(root, header_path, netlist_path):
@@ -33,7 +34,7 @@ def main():
     with open(deck, "w") as handle:
         handle.write(build(os.getcwd(), header, netlist))
     return offset.main(["--deck", deck, "--source", "vin", "--clock-period", str(PERIOD),
-                        "--out", os.path.join(folder, "bisection.log")])
+                        "--probe", PROBE, "--out", os.path.join(folder, "bisection.log")])
 
 
 if __name__ == "__main__":

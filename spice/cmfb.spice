@@ -2,6 +2,8 @@
 .subckt cmfb outp outm outmid vcmc vbp vcmref vbn vdda vssa
 
 * tracking current I_T = 20 uA, from vbn through a PMOS mirror
+* feed as the bias diode (nfet tables, tt, L 1, gm/ID 12); PMOS at 2 uA/um, gm/ID 10
+* (pfet tables, tt, L 0.5), which leaves 0.5 V across the copy at ss, 1.5 V, 0 C
 xtfeed tfeed vbn vssa vssa sky130_fd_pr__nfet_01v8 w=7 l=1 ad=1.02 as=2.03 pd=7.58 ps=15.16
 xtdiode tfeed tfeed vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xtcopy vcmref tfeed vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=1.45 as=2.9 pd=10.58 ps=21.16
@@ -12,7 +14,7 @@ xtcopy vcmref tfeed vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=1.45 as=2.9 
 xtrack1 vcmref vcmref vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xtrack2 vcmref vcmref vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* sense pair, pseudo-differential, matched to the tracking diodes
+* sense pair, pseudo-differential, matched to the tracking diodes (10 uA each at balance)
 xsensep sense outp vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsensem sense outm vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
@@ -29,10 +31,10 @@ xscopy2 vcmc sense vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 
 xrefp vcmc vcmref vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xrefm vcmc vcmref vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* I_L0 share, 20 uA from vbn
+* I_L0 share, 20 uA from vbn; Vdsat near 0.1 V fits under vcmc at 0.34 V (ss, 1.5 V, 0 C)
 xsink vcmc vbn vssa vssa sky130_fd_pr__nfet_01v8 w=7 l=1 ad=1.02 as=2.03 pd=7.58 ps=15.16
 
-* load-bias diode, carries I_L0 + I_R - I_S
+* load-bias diode, carries I_L0 + I_R - I_S; 5 uA/um, gm/ID 10 (pfet tables, tt, L 0.15)
 xldiode1 vcmc vcmc vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xldiode2 vcmc vcmc vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

@@ -1,7 +1,7 @@
 * romslice preamplifier: NMOS pair, split PMOS loads, resistive differential load
 .subckt preamp inp inm outp outm outmid vcmc vbp vbn vdda vssa
 
-* tail, 200 uA from the 20 uA diode (10x, same L 1)
+* tail, 200 uA from the 20 uA diode (10x, same L 1), 2.9 uA/um, gm/ID 12 (nfet tables, tt, L 1)
 * W 70 keeps Vdsat near 0.1 V for the 0.13 V left at 0.88 V input, ss, 0 C
 xtail tail vbn vssa vssa sky130_fd_pr__nfet_01v8 w=70 l=1 ad=10.15 as=12.18 pd=72.9 ps=87.48
 
@@ -14,7 +14,7 @@ xinm outp inm tail vssa sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=1.45 as=2.18 pd=10
 
 * fixed loads, 80 uA each, gates on the slow-path integrator in cmfb
 * L 0.25 W 20 gives 4 uA/um, the density of the diodes in cmfb, so vbp rests at their
-* level; V_SG near 1.1 V at ss, 0 C (pfet tables, L 0.25)
+* level; gm/ID 10 and V_SG near 1.1 V at ss, 0 C (pfet tables, L 0.25)
 xfixp outp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=0.25 ad=2.9 as=4.35 pd=21.16 ps=31.74
 xfixm outm vbp vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=0.25 ad=2.9 as=4.35 pd=21.16 ps=31.74
 

@@ -169,3 +169,16 @@ def test_transient_that_stops_early_gives_no_decision():
     bench = OffsetBench(ShortRun(), CASES / "offset_comparator.sp", "vin", 2.5e-9)
     assert bench.decide(0.0) is None
     assert "stopped" in bench.reason
+
+
+def test_driver_checks_a_probe_at_zero_input(tmp_path):
+    result, out = run_driver(tmp_path, "offset_comparator.sp", "--probe", "v(vdda)")
+    assert result.returncode == 0, result.stderr
+    probe = [line for line in out.read_text().splitlines() if line.startswith("probe = ")]
+    assert probe == ["probe = 1.8 before, 1.8 after"]
+
+
+def test_driver_fails_on_a_probe_it_cannot_read(tmp_path):
+    result, _ = run_driver(tmp_path, "offset_comparator.sp", "--probe", "v(nowhere)")
+    assert result.returncode != 0
+    assert "offset_mv" not in result.stdout
