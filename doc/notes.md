@@ -73,3 +73,18 @@ Fix: each step runs 12 clocks and decides on the last 4. All 40 seeds agree.
 Cause: the operating point with the clock high drops the nodeset during gmin stepping, and the 100 kOhm pulls that hold the decision were too weak there.
 
 Fix: 30 kOhm pulls. They carry no current once the latch has decided, and the bench still checks the state of each operating point.
+
+## Preamplifier gain against recovery
+
+The preamplifier gain target is 6 to 8 with the latch attached. With 14 um halves of the differential load (about 18 kOhm in all) `preamp_ac` reads 4.7 to 6.3, lowest at ff, 1.5 V, 100 C. Longer halves were tried with `preamp_ac` and `recovery` at the five corners:
+
+| halves | gain over the corners | recovery |
+|---|---|---|
+| 14 um | 4.7 to 6.3 | right at every corner |
+| 16 um | 5.1 to 6.8 | wrong at ss, 1.5 V, 100 C |
+| 18 um | 5.4 to 7.3 | not run |
+| 19 um | 5.5 to 7.6 | wrong at ss, 1.5 V, 100 C and one more corner |
+
+Cause: the gain moves with gm over temperature and with the resistor corner, a ratio of about 1.36 from ff, 1.5 V, 100 C (hot, low resistance) to ss, 1.5 V, 0 C, which is wider than the 6 to 8 window. A higher gain also multiplies the Miller capacitance at the tap, and the tap of the 11 kOhm divider then settles too late after a deep droop.
+
+Status: the 14 um halves stay, so every locked row and both recovery rows hold. The gain target is printed as a stretch row and listed in `signoff/pending`. A gain that holds over the corners needs a bias whose gm tracks the load resistor, which the external ibias does not give.
