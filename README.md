@@ -84,7 +84,7 @@ make check
 
 `make setup` makes the Python environment. `make check` is the test command: pytest on the product code, then `signoff run` on each configuration in `signoff/`. The main job is `make sim CORNER=ss VDD=1.5 TEMP=100`, the whole channel for 100 alternating clocks at one corner, and `make mc SEEDS=40` finds each seed's offset by bisection. `make tables` writes the gm/ID tables again. `make gds`, `drc`, `lvs`, `pex` and `datasheet` are not built yet and exit with an error.
 
-Measured on this machine (8 cores): a 100-clock channel run (`make sim CORNER=ss VDD=1.5 TEMP=100`) takes 12 s, and the whole CI run (`bash .ci/run` in a fresh clone with an empty HOME, setup included) takes 1 min 54 s, of which `signoff run` is about 1 min 40 s. `make mc SEEDS=40` takes about a minute.
+Measured on this machine (8 cores): a 100-clock channel run (`make sim CORNER=ss VDD=1.5 TEMP=100`) takes 12 s, and the whole CI run (`bash .ci/run` in a fresh clone with an empty HOME, setup included) took 1 min 54 s and 2 min 22 s in two runs, of which `signoff run` is about 1 min 40 s to 2 min. `make mc SEEDS=40` takes about a minute.
 
 ## Layout of the repository
 
