@@ -110,17 +110,15 @@ def held_glitches(raw, vdd, cycles, unjudged=()):
     """Cycles that hold the previous decision but whose flag crossed half the supply."""
     t = raw["time"]
     end = unjudged[0] if unjudged else t[-1]
+    times = np.concatenate([crossings(t, raw[name], 0.5 * vdd, rising)
+                            for name in ("flag", "flag_n") for rising in (True, False)])
     found = []
     for previous, cycle, following in zip(cycles, cycles[1:], cycles[2:] + [None]):
         if cycle.expected != previous.expected:
             continue
         stop = following.edge if following else end
-        for name in ("flag", "flag_n"):
-            times = np.concatenate([crossings(t, raw[name], 0.5 * vdd, rising)
-                                    for rising in (True, False)])
-            if np.any((times > cycle.edge) & (times < stop)):
-                found.append(cycle)
-                break
+        if np.any((times > cycle.edge) & (times < stop)):
+            found.append(cycle)
     return found
 
 
