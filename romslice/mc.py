@@ -9,28 +9,18 @@ import sys
 
 import numpy as np
 
-from romslice.corner import header
 from romslice.offset_bench import DECK, PERIOD, PROBE
-from romslice.sim import ROOT, SPICEINIT, cells, inline
+from romslice.sim import ROOT, build
 
 RESULT = re.compile(r"^offset_mv = (\S+)$", re.MULTILINE)
-
-
-def seed_deck(seed, process, vdd, temp, vtrip):
-    with open(os.path.join(ROOT, DECK)) as handle:
-        lines = handle.read().splitlines()
-    return "\n".join([lines[0], header(process, vdd, temp, seed=seed, params={"vtrip": vtrip}),
-                      cells()] + inline(lines[1:])) + "\n"
 
 
 def run_seed(seed, folder, process, vdd, temp, vtrip):
     folder = os.path.join(folder, f"seed_{seed}")
     os.makedirs(folder, exist_ok=True)
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write(SPICEINIT)
     deck = os.path.join(folder, "offset.sp")
     with open(deck, "w") as handle:
-        handle.write(seed_deck(seed, process, vdd, temp, vtrip))
+        handle.write(build(DECK, process, vdd, temp, seed=seed, params={"vtrip": vtrip}))
     completed = subprocess.run(
         [sys.executable, "-m", "romslice.offset", "--deck", deck, "--source", "vin",
          "--clock-period", str(PERIOD), "--probe", PROBE,
