@@ -14,6 +14,9 @@ xbias ibias vbn vdda 0 bias
 xpreamp vref vtap outp outm outmid vcmc vbp vbn vdda 0 preamp
 xcmfb outp outm outmid vcmc vbp vcmref vbn vdda 0 cmfb
 xlatch clk outp outm droop_n clear_n vdda 0 strongarm
+.include spice/wires/preamp.spice
+.include spice/wires/cmfb.spice
+.include spice/wires/strongarm.spice
 
 * moves vcmref by about 20 mV through the tracking diodes
 ishift vdda vcmref dc 0

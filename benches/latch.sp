@@ -34,7 +34,8 @@ vdiff vdiff 0 pwl(0 {-vbig} 2.5n {-vbig} 2.55n {vbig} 5n {vbig} 5.05n {-vbig}
 + 30n {vsmall} 30.05n {-vsmall} 32.5n {-vsmall} 32.55n {vtiny} 35n {vtiny} 35.05n {-vtiny})
 
 * latch under test
-xsa clk inp inm droop_n clear_n vdda 0 strongarm
+xlatch clk inp inm droop_n clear_n vdda 0 strongarm
+.include spice/wires/strongarm.spice
 xsr droop_n clear_n flag flag_n vdda 0 srlatch
 cflag flag 0 10f
 cflag_n flag_n 0 10f

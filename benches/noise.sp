@@ -24,6 +24,9 @@ xbias ibias vbn vdda 0 bias
 xpreamp vref vtap outp outm outmid vcmc vbp vbn vdda 0 preamp
 xcmfb outp outm outmid vcmc vbp vcmref vbn vdda 0 cmfb
 xlatch clk outp outm droop_n clear_n vdda 0 strongarm
+.include spice/wires/preamp.spice
+.include spice/wires/cmfb.spice
+.include spice/wires/strongarm.spice
 
 .control
 set num_threads=1

@@ -1,9 +1,9 @@
 * romslice bias: input diode on ibias, filtered gate line to vbn
 .subckt bias ibias vbn vdda vssa
 
-* input diode, 20 uA; L 1 for matching with the 10x tail, Vdsat near 0.1 V at ss 0 C
-* (nfet tables, L 1, gm/ID 13)
-xdiode ibias ibias vssa vssa sky130_fd_pr__nfet_01v8 w=7 l=1 ad=1.02 as=2.03 pd=7.58 ps=15.16
+* input diode, 20 uA; L 1 for matching with the 10x tail, 0.63 uA/um, gm/ID 19
+* (nfet tables, tt, L 1), the tail's density so the tail can run with a low V_dsat
+xdiode ibias ibias vssa vssa sky130_fd_pr__nfet_01v8 w=32 l=1 ad=4.64 as=5.57 pd=33.2 ps=39.7
 
 * gate filter, about 20 kOhm and 0.4 pF (8 ns)
 * Keeps the clock kickback on the tail's gate from reaching the pin and the other mirrors.

@@ -2,9 +2,9 @@
 .subckt cmfb outp outm outmid vcmc vbp vcmref vbn vdda vssa
 
 * tracking current I_T = 20 uA, from vbn through a PMOS mirror
-* feed as the bias diode (nfet tables, tt, L 1, gm/ID 12); PMOS at 2 uA/um, gm/ID 10
+* feed as the bias diode (nfet tables, tt, L 1, gm/ID 19); PMOS at 2 uA/um, gm/ID 10
 * (pfet tables, tt, L 0.5), which leaves 0.5 V across the copy at ss, 1.5 V, 0 C
-xtfeed tfeed vbn vssa vssa sky130_fd_pr__nfet_01v8 w=7 l=1 ad=1.02 as=2.03 pd=7.58 ps=15.16
+xtfeed tfeed vbn vssa vssa sky130_fd_pr__nfet_01v8 w=32 l=1 ad=4.64 as=5.57 pd=33.2 ps=39.7
 xtdiode tfeed tfeed vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xtcopy vcmref tfeed vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=1.45 as=2.9 pd=10.58 ps=21.16
 
@@ -31,8 +31,8 @@ xscopy2 vcmc sense vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 
 xrefp vcmc vcmref vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xrefm vcmc vcmref vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* I_L0 share, 20 uA from vbn; Vdsat near 0.1 V fits under vcmc at 0.34 V (ss, 1.5 V, 0 C)
-xsink vcmc vbn vssa vssa sky130_fd_pr__nfet_01v8 w=7 l=1 ad=1.02 as=2.03 pd=7.58 ps=15.16
+* I_L0 share, 20 uA from vbn, as the bias diode; V_dsat near 70 mV fits under vcmc at 0.34 V (ss, 1.5 V, 0 C)
+xsink vcmc vbn vssa vssa sky130_fd_pr__nfet_01v8 w=32 l=1 ad=4.64 as=5.57 pd=33.2 ps=39.7
 
 * load-bias diode, carries I_L0 + I_R - I_S; 5 uA/um, gm/ID 10 (pfet tables, tt, L 0.15)
 xldiode1 vcmc vcmc vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -50,15 +50,11 @@ xmdiode2 msense msense vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0
 xicopy vbp msense vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xiref vbp vcmref vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* integrating capacitor, about 0.3 pF; puts the slow path's zero near 150 MHz (estimate)
+* integrating capacitor, 0.3 pF of MIM; puts the slow path's zero near 150 MHz (estimate)
+* A MOS gate here sat near 0.39 V at ss, 1.5 V, 0 C, under its threshold, and gave half its value.
 * A larger capacitor leaves the square-law error of a 50 mV input in place for many
 * cycles after the input returns (77 mV at 4 pF, 33 mV at 0.5 pF, ss, 100 C).
 * On vssa so vbp starts low at power-up and the outputs rise first.
-xicap vssa vbp vssa vssa sky130_fd_pr__nfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xicap vbp vssa sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
 
-* wire load estimates
-cw_vcmc vcmc vssa 2f
-cw_sense sense vssa 2f
-cw_msense msense vssa 2f
-cw_vcmref vcmref vssa 2f
 .ends cmfb

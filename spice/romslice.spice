@@ -6,4 +6,8 @@ xbias ibias vbn vdda vssa bias
 * vref on inp and vtap on inm, so a droop drives outp above outm and sets flag
 xcore vref vtap clk vbn droop_n clear_n outp outm vcmref vdda vssa core
 xsr droop_n clear_n flag flag_n vdda vssa srlatch
+
+* route from the core to the SR latch
+cw_droop_n droop_n vssa 2f
+cw_clear_n clear_n vssa 2f
 .ends romslice

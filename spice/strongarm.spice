@@ -30,13 +30,5 @@ xresetm clear_n clk vdda vdda sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0
 xresetdp drain_p clk vdda vdda sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
 xresetdm drain_m clk vdda vdda sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
 
-* wire load estimates
-cw_clk clk vssa 1f
-cw_tail tail vssa 1f
-cw_drain_p drain_p vssa 0.5f
-cw_drain_m drain_m vssa 0.5f
-* includes the route to the SR latch
-cw_droop_n droop_n vssa 2f
-cw_clear_n clear_n vssa 2f
 
 .ends strongarm
