@@ -61,18 +61,22 @@ def downward_crossings(frequency, gain, phase_deg):
 def worst_margin(loops):
     """Lowest margin over every downward crossing of every loop, with its loop and frequency.
 
-    A loop with no downward crossing has no margin to read, which is an error.
+    A loop whose gain stays under 1 at every frequency has no crossing and cannot
+    oscillate, so it sets no margin. A loop still at or above 1 at the last
+    frequency is undecided, and so is a set of loops with no crossing at all.
     """
     if not loops:
         raise LoopError("no loop given")
     worst = None
     for name, (frequency, gain, phase_deg) in loops.items():
         crossings = downward_crossings(frequency, gain, phase_deg)
-        if not crossings:
-            raise LoopError(f"loop {name}: the gain never falls through 1")
+        if np.asarray(gain)[-1] >= 1:
+            raise LoopError(f"loop {name}: the gain is still {gain[-1]:.3g} at the last frequency")
         for where, margin in crossings:
             if worst is None or margin < worst[2]:
                 worst = (name, where, margin)
+    if worst is None:
+        raise LoopError("no loop's gain falls through 1")
     return worst
 
 
@@ -100,8 +104,9 @@ def read_loop(path):
 def cmfb_figures(folder, breaks=("vcmc", "vbp"), states=("reset", "eval")):
     """Figures of the CMFB loop bench from its files loop_<break>_<state>.txt.
 
-    pm_deg covers both breaks in both latch states. The fast path's own figures
-    come from the vcmc break with vbp held (files loop_held_<state>.txt).
+    pm_deg covers both breaks in both latch states, and ugf_mhz is the crossing
+    that sets it. The fast path's own gain and second pole come from the vcmc
+    break with vbp held (files loop_held_<state>.txt).
     """
     def loop(name):
         return read_loop(os.path.join(folder, f"loop_{name}.txt"))
@@ -109,13 +114,9 @@ def cmfb_figures(folder, breaks=("vcmc", "vbp"), states=("reset", "eval")):
     closed = {f"{where}_{state}": loop(f"{where}_{state}") for where in breaks for state in states}
     name, where, margin = worst_margin(closed)
     held = [loop(f"held_{state}") for state in states]
-    fast = [downward_crossings(*one) for one in held]
-    if not all(fast):
-        raise LoopError("the fast path with vbp held never falls through 1")
     figures = {
         "pm_deg": margin,
-        "pm_fast_deg": min(m for crossings in fast for _, m in crossings),
-        "ugf_mhz": min(f for crossings in fast for f, _ in crossings) / 1e6,
+        "ugf_mhz": where / 1e6,
         "dc_gain_db": min(20 * np.log10(gain[0]) for _, gain, _ in held),
         "p2_mhz": min(second_pole(frequency, phase) for frequency, _, phase in held) / 1e6,
     }

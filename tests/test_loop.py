@@ -90,9 +90,19 @@ def test_every_downward_crossing_of_one_loop_is_read():
     assert worst_margin({"peaked": (FREQUENCY, *response(ratio))})[1] == pytest.approx(found[1][0])
 
 
-def test_no_downward_crossing_is_an_error():
-    with pytest.raises(LoopError, match="never falls"):
-        worst_margin({"flat": (FREQUENCY, *response(0.5 * np.ones_like(FREQUENCY, dtype=complex)))})
+def test_loop_under_unity_sets_no_margin_but_cannot_stand_alone():
+    under = (FREQUENCY, *response(band_pass(0.8, 2e6, 150e6, 1.2e9)))
+    closed = (FREQUENCY, *response(single_pole(20.0, 1e6) / (1 + 1j * FREQUENCY / 30e6)))
+    for loops in ({"under": under, "closed": closed}, {"closed": closed, "under": under}):
+        assert worst_margin(loops)[0] == "closed"
+    with pytest.raises(LoopError, match="no loop's gain falls through 1"):
+        worst_margin({"under": under})
+
+
+def test_gain_over_unity_at_the_last_frequency_is_undecided():
+    rising = (FREQUENCY, *response(single_pole(20.0, 1e6) * (1 + 1j * FREQUENCY / 1e7) * 100))
+    with pytest.raises(LoopError, match="last frequency"):
+        worst_margin({"rising": rising})
 
 
 def test_worst_margin_is_the_lowest_in_either_order():
