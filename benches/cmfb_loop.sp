@@ -9,6 +9,7 @@ cib ibias 0 100f
 * inputs at the channel's common mode, zero differential
 vrefs vrefs 0 {0.55*vtrip}
 rref vrefs vref 10k
+xrefcap vref 0 refcap
 vrail vrail 0 {vtrip}
 
 * clock at DC through 200 Ohm, raised to vdd for the second state

@@ -6,6 +6,7 @@ rib vdda ibias 1meg
 cib ibias 0 100f
 vrefs vrefs 0 {0.55*vtrip}
 rref vrefs vref 10k
+xrefcap vref 0 refcap
 vrail vrail 0 {vtrip}
 vclk clk 0 0
 

@@ -6,6 +6,7 @@ rib vdda ibias 1meg
 cib ibias 0 100f
 vrefs vrefs 0 {0.55*vtrip}
 rref vrefs vref 10k
+xrefcap vref 0 refcap
 
 * rail steps by +20 mV at the tap, 0.1 ns into the run
 vrail vrail 0 pwl(0 {vtrip} 0.1n {vtrip} 0.15n {vtrip+0.02/0.55})
@@ -14,6 +15,8 @@ xdivider vrail vtap 0 divider
 xbias ibias vbn vdda 0 bias
 xpreamp vref vtap outp outm outmid vcmc vbp vbn vdda 0 preamp
 xcmfb outp outm outmid vcmc vbp vcmref vbn vdda 0 cmfb
+.include spice/wires/preamp.spice
+.include spice/wires/cmfb.spice
 
 .control
 set num_threads=1
@@ -25,8 +28,14 @@ print tap_error_mv
 tran 2p 6n
 let final = v(vtap)[length(v(vtap))-1]
 let miss = abs(v(vtap) - final)
+let settled = 1e99
 meas tran settled when miss=1m fall=last
-let tap_settle_ns = (settled - 0.1n)*1e9
-print tap_settle_ns
+if abs(settled) < 1e30
+  let tap_settle_ns = (settled - 0.1n)*1e9
+  print tap_settle_ns
+else
+  echo "error: the tap never came within 1 mV of its final value"
+  quit 1
+end
 .endc
 .end

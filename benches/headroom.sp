@@ -9,6 +9,7 @@ cib ibias 0 100f
 * reference, 10 kOhm source
 vrefs vrefs 0 {0.55*vtrip}
 rref vrefs vref 10k
+xrefcap vref 0 refcap
 
 * rail 10 mV above the threshold at the tap, moved below it for the second point
 vrail vrail 0 {vtrip+0.01/0.55}

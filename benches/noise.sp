@@ -10,6 +10,7 @@ cib ibias 0 100f
 * reference, 10 kOhm source, the noise input
 vrefs vrefs 0 dc {0.55*vtrip} ac 1
 rref vrefs vref 10k noisy=0
+xrefcap vref 0 refcap
 
 * rail at vtrip, the divider's own resistors make noise
 vrail vrail 0 {vtrip}

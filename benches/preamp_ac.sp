@@ -9,6 +9,7 @@ cib ibias 0 100f
 * reference, 10 kOhm source
 vrefs vrefs 0 {0.55*vtrip}
 rref vrefs vref 10k
+xrefcap vref 0 refcap
 
 * the rail at vtrip carries the AC, as a droop would reach the tap
 vrail vrail 0 dc {vtrip} ac 1

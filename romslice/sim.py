@@ -10,7 +10,7 @@ import sys
 from romslice.corner import header
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-LEAVES = ["divider", "bias", "preamp", "cmfb", "strongarm", "srlatch"]
+LEAVES = ["divider", "refcap", "bias", "preamp", "cmfb", "strongarm", "srlatch"]
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)", re.IGNORECASE)
 
@@ -35,7 +35,7 @@ def inline(lines):
         if match:
             path = os.path.join(ROOT, match.group(1))
             with open(path) as handle:
-                result.extend(handle.read().splitlines())
+                result.extend(inline(handle.read().splitlines()))
         else:
             result.append(line)
     return result
