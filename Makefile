@@ -28,12 +28,25 @@ mc:
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: gds
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 check: test signoff
 
-# Layout, extraction and the datasheet are not built yet (see signoff/pending).
-gds drc lvs pex datasheet:
+gds:
+	$(PYTHON) layout/core.py --out build/gds/core.gds
+
+drc: gds
+	signoff run signoff/core.toml --only drc -j 1
+
+lvs: gds
+	signoff run signoff/core.toml --only lvs -j 1
+
+pex: gds
+	signoff run signoff/core.toml --only pex -j 1
+	signoff extract signoff/core.toml core
+
+# The datasheet is not built yet (see signoff/pending).
+datasheet:
 	@echo "make $@: not built yet"; exit 1

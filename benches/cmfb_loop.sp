@@ -1,4 +1,9 @@
 romslice CMFB loop bench: return ratios of the fast loop (vcmc) and the slow loop (vbp), latch in reset and after a decision
+* schematic sub-blocks of the core
+.include spice/preamp.spice
+.include spice/cmfb.spice
+.include spice/strongarm.spice
+
 
 * supplies and bias
 vdd vdda 0 {vdd}

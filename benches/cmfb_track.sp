@@ -1,4 +1,9 @@
 romslice CMFB tracking bench: the output common mode follows vcmref when vcmref is moved
+* schematic sub-blocks of the core
+.include spice/preamp.spice
+.include spice/cmfb.spice
+.include spice/strongarm.spice
+
 
 vdd vdda 0 {vdd}
 iib vdda ibias 20u

@@ -1,4 +1,8 @@
 romslice divider bench: tap ratio error and settling of a 20 mV tap step into the preamplifier
+* schematic sub-blocks of the core
+.include spice/preamp.spice
+.include spice/cmfb.spice
+
 
 vdd vdda 0 {vdd}
 iib vdda ibias 20u

@@ -1,4 +1,9 @@
 romslice headroom bench: least |V_DS| - |V_DSAT| of the preamplifier and CMFB devices, clock low, at +-10 mV
+* schematic sub-blocks of the core
+.include spice/preamp.spice
+.include spice/cmfb.spice
+.include spice/strongarm.spice
+
 
 * supplies and bias
 vdd vdda 0 {vdd}

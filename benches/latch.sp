@@ -1,4 +1,7 @@
 * StrongARM and SR latch bench
+* schematic sub-blocks of the core
+.include spice/strongarm.spice
+
 
 .param vbig=70m vsmall=14m vtiny=3m
 .csparam vdd={vdd}

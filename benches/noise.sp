@@ -1,4 +1,9 @@
 romslice noise bench: input-referred noise estimate, preamplifier by .noise to 5 GHz plus a latch share
+* schematic sub-blocks of the core
+.include spice/preamp.spice
+.include spice/cmfb.spice
+.include spice/strongarm.spice
+
 
 * supplies and bias
 * The bench resistors carry noisy=0 to keep their noise out of the figure.

@@ -1,5 +1,8 @@
 romslice offset bench circuit: the bisection driver moves vin by alter and runs the transients
 .include spice/core.spice
+.include spice/preamp.spice
+.include spice/cmfb.spice
+.include spice/strongarm.spice
 .include spice/romslice.spice
 
 vdd vdda 0 {vdd}

@@ -1,4 +1,9 @@
 romslice preamplifier AC bench: differential gain, bandwidth and inm input capacitance, latch attached
+* schematic sub-blocks of the core
+.include spice/preamp.spice
+.include spice/cmfb.spice
+.include spice/strongarm.spice
+
 
 * supplies and bias
 vdd vdda 0 {vdd}

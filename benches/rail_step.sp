@@ -1,4 +1,9 @@
 romslice rail step bench: lag of the tap behind 0.55 vrail and the divider's fast ratio on a 100 mV/ns rail edge
+* schematic sub-blocks of the core
+.include spice/preamp.spice
+.include spice/cmfb.spice
+.include spice/strongarm.spice
+
 
 * supplies and bias
 vdd vdda 0 {vdd}

@@ -44,6 +44,9 @@ vmeterp outp dacp 0
 vmeterm outm dacm 0
 xdac dacp dacm t0 t1 t2 t3 t4 t5 t6 vbn vdda dacground trimdac
 
+* differential AC probe for the capacitance the DAC adds to each output
+iprobe outm outp dc 0 ac 1u
+
 .csparam logic_high={vccd}
 
 .control
@@ -55,9 +58,10 @@ option reltol=1e-6 vntol=1e-9
 optran 1 1 1 0 10u 0
 
 * Declared before the first op so that they stay in the constant plot.
-let points = vector(128)
-let supply = vector(128)
-let output_current = vector(128)
+* A value that is never written stays at 1e99 and fails the checks at the end.
+let points = vector(128)*0 + 1e99
+let supply = vector(128)*0 + 1e99
+let output_current = vector(128)*0 + 1e99
 let code = 0
 let bits = 0
 let bit = 0
@@ -101,7 +105,7 @@ while code < 128
   alter vrefs dc = $&level
   op
   let first = v(outp) - v(outm)
-  let supply[code] = -i(vground)
+  let supply[code] = i(vground)
   let output_current[code] = i(vmeterp) + i(vmeterm)
   let level = tap - guess - delta
   alter vrefs dc = $&level
@@ -126,6 +130,28 @@ while code < 128
   let code = code + 1
 end
 
+* capacitance at 100 MHz at the switching points of both end codes and code 64
+let capacitance = vector(6)*0 + 1e99
+let index = 0
+foreach setting 0 64 127
+  let code = $setting
+  let bits = code
+  foreach source vbit0 vbit1 vbit2 vbit3 vbit4 vbit5 vbit6
+    let bit = bits - 2*floor(bits/2)
+    let bits = floor(bits/2)
+    let level = bit*logic_high
+    alter $source dc = $&level
+  end
+  let level = tap - points[code]
+  alter vrefs dc = $&level
+  ac lin 1 100meg 100meg
+  let capacitance[index] = real(imag(i(vmeterp)/v(dacp))/(2*pi*real(frequency)))
+  let capacitance[index+1] = real(imag(i(vmeterm)/v(dacm))/(2*pi*real(frequency)))
+  destroy all
+  let index = index + 2
+end
+print capacitance
+
 let steps = points[1,127] - points[0,126]
 let step_mv = 1000*maximum(steps)
 let least_step_mv = 1000*minimum(steps)
@@ -142,15 +168,16 @@ let offset64_mv = 1000*points[64]
 let idd_ua = 1e6*maximum(supply)
 let output_spread_na = 1e9*(maximum(output_current) - minimum(output_current))
 let cm_error_mv = common_error
+let cap_ff = 1e15*maximum(capacitance)
 
-foreach figure step_mv range_mv dnl_lsb idd_ua offset64_mv output_spread_na cm_error_mv
+foreach figure step_mv range_mv dnl_lsb idd_ua cap_ff offset64_mv output_spread_na cm_error_mv
   if abs($figure) < 1e30
   else
     echo "error: no value for $figure"
     quit 1
   end
 end
-foreach figure step_mv range_mv dnl_lsb idd_ua offset64_mv output_spread_na cm_error_mv
+foreach figure step_mv range_mv dnl_lsb idd_ua cap_ff offset64_mv output_spread_na cm_error_mv
   print $figure
 end
 .endc

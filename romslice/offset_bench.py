@@ -18,7 +18,8 @@ def build(root, header_path, netlist_path):
     for path in (header_path, netlist_path):
         with open(path) as handle:
             parts.append(handle.read())
-    parts.extend(inline(lines[1:]))
+    # sign-off's netlist holds the listed cells only; the core's schematic comes from the deck
+    parts.extend(inline(lines[1:], set()))
     return "\n".join(parts) + "\n"
 
 

@@ -27,15 +27,21 @@ def cells():
     return "\n".join(text)
 
 
-def inline(lines):
-    # Parents are included by the decks; leaf cells come from cells() as in sign-off.
+def inline(lines, done=None):
+    # Parents are included by the decks; leaf cells come from cells() as in sign-off,
+    # so a deck's own include of a leaf is left out unless `done` says otherwise.
+    if done is None:
+        done = {os.path.normpath(os.path.join(ROOT, "spice", f"{name}.spice")) for name in LEAVES}
     result = []
     for line in lines:
         match = INCLUDE.match(line)
         if match:
-            path = os.path.join(ROOT, match.group(1))
+            path = os.path.normpath(os.path.join(ROOT, match.group(1)))
+            if path in done:
+                continue
+            done.add(path)
             with open(path) as handle:
-                result.extend(inline(handle.read().splitlines()))
+                result.extend(inline(handle.read().splitlines(), done))
         else:
             result.append(line)
     return result

@@ -88,3 +88,49 @@ The preamplifier gain target is 6 to 8 with the latch attached. With 14 um halve
 Cause: the gain moves with gm over temperature and with the resistor corner, a ratio of about 1.36 from ff, 1.5 V, 100 C (hot, low resistance) to ss, 1.5 V, 0 C, which is wider than the 6 to 8 window. A higher gain also multiplies the Miller capacitance at the tap, and the tap of the 11 kOhm divider then settles too late after a deep droop.
 
 Status: the 14 um halves stay, so every locked row and both recovery rows hold. The gain target is printed as a stretch row and listed in `signoff/pending`. A gain that holds over the corners needs a bias whose gm tracks the load resistor, which the external ibias does not give.
+
+## Tail in triode at the slow corners
+
+The headroom bench read -67 mV at ss, 1.5 V, 0 C and -86 mV at 100 C with the first cut's 10/0.5 pair on a 70/1 tail, worst at the tail with the input 10 mV under the reference (0.88 V common mode). The tail carried 138 to 143 uA instead of 200 uA, and its current followed the input common mode.
+
+Cause: at 0.88 V, ss and 100 uA a side, the small pair needs most of the input level as V_GS and leaves the tail about 70 mV, under its V_dsat of 134 mV.
+
+Fix: a wider pair and a tail at a lower current density, with the bias diode and every vbn mirror moved to the tail's density (32/1 for 20 uA). Measured with `signoff sim signoff/romslice.toml headroom` at ss_1v50_0c:
+
+| pair | tail | least margin |
+|---|---|---|
+| 40/0.5 | 280/1 | 47.8 mV |
+| 40/0.5 | 320/1 | 51.3 mV |
+| 48/0.5 | 320/1 | 59.7 mV |
+
+The 48/0.5 pair on the 320/1 tail stays. The next device, the slow path's reference (xiref), has 104 mV. The larger pair raised the preamplifier gain from about 6 to 11.7 at ss, 1.5 V, 0 C, so the load halves went from 19.3 to 15 um at the kit's 0.69 um width (gain 6.8 to 10.1 over the corners).
+
+## Integrating capacitor out of inversion
+
+The slow path's integrating capacitor was an NMOS gate (6/6) from vbp to vssa. vbp sits near 0.39 V at ss, 1.5 V, 0 C, under the threshold, where the gate gave 0.14 pF instead of 0.3 pF and a different value at every corner.
+
+Fix: a MIM of 12.25 by 12.25 um (0.3 pF), which does not depend on its bias. The slow loop's margin is 61 to 80 degrees over the twelve corners (`cmfb_loop`).
+
+## Tap lag with the larger pair
+
+With the 48/0.5 pair the plain chain lagged the rail by 1078 ps at tt, and its fast ratio (tap step over 0.55 times the rail step, 0.2 ns after a 1 ns edge) was 0.349 (`rail_step`). The channel decided wrong on the first alternating cycles at every corner.
+
+Cause: 9.9 kOhm of chain into about 155 fF at the tap.
+
+Fix: a MIM across each section, C_top R_top = (C_bot + C_tap) R_bot, with C_bot of 1.2 pF (about 8 C_tap) so that the MIMs' cap-corner shift, which the MOS input does not share, moves the fast ratio by less than 0.5%. The first sizing took C_tap from `preamp_ac` (107 fF) and read a fast ratio of 0.987 at tt, because that bench left vref floating behind 10 kOhm, which hides part of the pair's Cgs. C_top was sized again from the C_tap read back from `rail_step`, which carries the reference filter. The tap now leads or lags by 4 ps at most at every corner.
+
+## Reference disturbed after a deep droop
+
+With about 1 pF of MIM on vref, `recovery` and `recovery_high` decided wrong at six and seven of the twelve corners. The tap was within 4 mV of 0.55 vrail at the deciding edge, while vref was 12 to 22 mV off its source.
+
+Cause: when the pair swings from fully switched to balanced, its gate charge on vref moves by 16 to 24 fC (the tail steps through Cgs, the outputs through Cgd). Behind 10 kOhm and 1.1 pF that decays in about 11 ns, much longer than the cycle. The tap is held by its 2.9 pF of compensation and stays close.
+
+Fix: the reference filter (refcap) has 3.6 pF, two MIMs of 30 um a side. With 1.8 pF one corner still failed. Both recovery benches are now right at every corner.
+
+## Loop reader on a loop that never reaches unity
+
+`cmfb_loop` failed at ff, 1.5 V, 0 C with res and cap high and vtrip 1.95 V, because the reader found no downward crossing in the vcmc break with the latch in reset.
+
+Cause: with the slow path closed, the fast loop's return ratio is band-pass, and at that corner its peak stays just under 1. Such a loop cannot oscillate and has no margin to read.
+
+Fix: `romslice.loop` lets a loop whose gain stays under 1 at every frequency set no margin, fails a loop still at or above 1 at the last frequency, and fails when no loop crosses at all. pm_deg is the lowest margin over every downward crossing of both breaks in both latch states.
