@@ -91,10 +91,90 @@ Second review
    * - S3
      - Once the core is drawn, the wire-load capacitors are removed and ``cmfb_loop`` would run on sub-blocks with no wire capacitance, reading about 59 degrees where the wired loop has about 51.
      - hides a phase-margin miss
-     - Not built yet. The rule is written against the layout item in ``signoff/pending``: the schematic sub-blocks keep their wire loads outside the LVS netlist, updated from the extraction.
-     - none yet
+     - The blocks hold devices only. The benches built on the core's sub-blocks include ``spice/wires/``, whose capacitors are the totals of the core's extraction on each net, put to ground.
+     - ``cmfb_loop``, ``headroom``, ``preamp_ac``, ``noise``, ``rail_step`` and ``latch`` include the wire files; LVS of the core compares devices only.
    * - S4
      - The model row compares the model with a transistor delay that could be the schematic's. At ss, 1.5 V, 100 C the extracted delay is about 16% above the schematic's, so the row could pass while missing the extracted delay.
      - hides a model miss
      - Not built yet. The rule is written against the model item in ``signoff/pending``: the comparison delays at 2, 10 and 50 mV come from the channel with the extracted core, and the bench fails if that netlist is missing once the core is drawn.
      - none yet
+
+Review of the first cut and the revised plan
+--------------------------------------------
+
+The first cut was measured against the specification's ranges, and the revised plan (compensated divider, headroom rule, slow-loop measurement, trim DAC and trim search) was read against the specification and the lock. Rows F1 to F8 are faults of the first cut, T1 to T5 faults of the revised plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - F1
+     - With res and cap high and vtrip 1.95 V the first decision after a deep droop is wrong at tt, 1.8 V, 27 C and four more crossings. At ff, 1.5 V, 100 C the tap is 0.0 mV from the reference 25 ps before the edge, where it should be +6.8 mV, because the tap lags the rail by 0.5 ns.
+     - breaks per-cycle function
+     - The compensated divider (F5). The five crossings are corners of ``signoff/romslice.toml``.
+     - ``recovery`` and ``recovery_high`` at every corner, the five crossings among them.
+   * - F2
+     - The common mode 50 ps before the edge misses 30 mV at ss, 1.5 V, 0 C with vtrip 1.75 V (res and cap high) and 1.95 V (low), and grows with every femtofarad on the outputs, because the integrator holds the cycle's average while the kick is lopsided.
+     - breaks output_cm
+     - The compensated divider and reference filter, the layout's latch trunks kept clear of the CMFB's high-impedance nodes, four controlled-load units against the diode's two (a stronger fast path), and shorter load halves. The steps are in the design notes.
+     - ``channel`` at every corner on the extracted core (row ``output_cm``); ``channel_loaded`` with 10 fF more on each output (stretch row ``output_cm_loaded``, 20 mV). Both crossings are corners.
+   * - F3
+     - The preamplifier's tail is in triode at both slow corners (71 mV across it against a V_dsat of 134 mV at 0 C) and carries 138 to 143 uA that follow the input common mode.
+     - breaks delay and offset margin
+     - A 48/0.5 pair on a 320/1 tail, with the bias diode and every vbn mirror at the tail's current density (32/1 for 20 uA).
+     - ``headroom`` prints the least margin with the device's name (row ``headroom``, 50 mV, every corner).
+   * - F4
+     - The differential load halves are res_high_po 0.5 um wide, which the kit neither draws nor models as a fixed width.
+     - breaks the layout
+     - 0.69 um halves, drawn by layout/core.py.
+     - LVS of the core (``signoff/core.toml``).
+   * - F5
+     - The tap lags the rail by 0.46 to 0.54 ns, so on a 75 mV/ns edge the channel decides on a rail 20 to 35 mV stale, and vref is pulled by the pair's common source.
+     - breaks per-cycle function
+     - A MIM across each section with C_top R_top = (C_bot + C_tap) R_bot, C_bot about 8 C_tap so the fast ratio holds within 0.7% at both cap corners, and 3.6 pF of MIM on vref (refcap).
+     - ``rail_step`` (row ``rail_step``, 100 ps either way, and stretch row ``divider_fast_ratio``, 1%).
+   * - F6
+     - Another 40 seeds gave an offset sigma of 5.75 mV, 4% under the limit.
+     - thin margin on offset_sigma
+     - The 48/0.5 pair and the higher preamplifier gain. The 3 mV stretch is met on the sign-off seeds.
+     - ``offset`` over 40 seeds at 1.5 V (rows ``offset_sigma`` and ``offset_sigma_stretch``).
+   * - F7
+     - ``cmfb_loop`` breaks only the fast path, so the slow loop through vbp is never shown stable.
+     - hides a phase-margin miss
+     - The bench breaks vcmc and vbp in turn, each with the other closed, in both latch states, and pm_deg is the lowest margin over every downward unity crossing.
+     - ``cmfb_loop`` at every corner; ``tests/test_loop.py`` (a synthetic band-pass return ratio, two crossings in one loop, a loop under unity, both orders).
+   * - F8
+     - The integrating capacitor, an NMOS gate at about 0.39 V at ss, 1.5 V, 0 C, gives 0.14 pF where its comment states 0.3 pF.
+     - moves the slow loop's zero
+     - A 0.3 pF MIM.
+     - ``cmfb_loop`` at every corner.
+   * - T1
+     - A 6-bit DAC cannot hold a 0.7 mV step and a 25 mV reach, because its input-referred step moves by 1.2 between ss at 0 and 100 C.
+     - breaks calibration
+     - A 7-bit DAC with code 64 as zero.
+     - ``trimdac`` (rows on step_mv, range_mv and dnl_lsb at every corner).
+   * - T2
+     - A search that sets each bit on top of the old code keeps stale low bits.
+     - breaks every calibration after the first
+     - Each search loads 1000000, rst_n clears the whole state, a cal edge restarts the search.
+     - Not built yet: the trim search and its bench are listed in ``signoff/pending``.
+   * - T3
+     - The headroom rule cannot hold at the first cut's sizes, and the larger pair costs delay, input capacitance and a pole on vref.
+     - breaks headroom, then delay and recovery
+     - The sizes of F3, the compensated divider sized for the larger pair, and the reference filter.
+     - ``headroom``, ``rail_step``, ``recovery`` and ``channel`` delay on the extracted core, every corner.
+   * - T4
+     - With the integrator closed, the return ratio at vcmc is band-pass, so a reader that takes the first crossing reports a margin that has nothing to do with the fast loop.
+     - could hide a phase-margin miss
+     - As F7.
+     - As F7.
+   * - T5
+     - The search's timing was planned on one slow library, and its current on a clock that never stops.
+     - hides a setup miss
+     - Both slow libraries and the fast one in the flow; the search gates its clock once done.
+     - Not built yet: the flow is listed in ``signoff/pending``.

@@ -10,7 +10,7 @@ import sys
 import numpy as np
 
 from romslice.offset_bench import DECK, PERIOD, PROBE
-from romslice.sim import ROOT, build
+from romslice.sim import ROOT, build, corner_params
 
 RESULT = re.compile(r"^offset_mv = (\S+)$", re.MULTILINE)
 
@@ -20,7 +20,7 @@ def run_seed(seed, folder, process, vdd, temp, vtrip):
     os.makedirs(folder, exist_ok=True)
     deck = os.path.join(folder, "offset.sp")
     with open(deck, "w") as handle:
-        handle.write(build(DECK, process, vdd, temp, seed=seed, params={"vtrip": vtrip}))
+        handle.write(build(DECK, process, vdd, temp, seed=seed, params=corner_params(process, vtrip)))
     completed = subprocess.run(
         [sys.executable, "-m", "romslice.offset", "--deck", deck, "--source", "vin",
          "--clock-period", str(PERIOD), "--probe", PROBE,

@@ -85,6 +85,12 @@ def run(deck, folder, process, vdd, temp, seed=None, params=None, post=None):
     return "".join(figures) + "".join(output)
 
 
+def corner_params(process, vtrip=None):
+    # as the locked corners set them: vtrip and vccd follow the process corner
+    level = {"ss": 1.6, "ff": 1.95}.get(process, 1.8)
+    return {"vtrip": level if vtrip is None else vtrip, "vccd": level}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("deck")
@@ -96,10 +102,10 @@ def main(argv=None):
     parser.add_argument("--post")
     parser.add_argument("--folder", default=os.path.join(ROOT, "build", "sim"))
     args = parser.parse_args(argv)
-    vtrip = args.vtrip if args.vtrip is not None else {"ss": 1.6, "ff": 1.95}.get(args.process, 1.8)
+    params = corner_params(args.process, args.vtrip)
     try:
         sys.stdout.write(run(args.deck, args.folder, args.process, args.vdd, args.temp,
-                             args.seed, {"vtrip": vtrip}, args.post))
+                             args.seed, params, args.post))
     except (SimError, OSError) as error:
         print(f"sim: {error}", file=sys.stderr)
         return 1

@@ -134,3 +134,22 @@ Fix: the reference filter (refcap) has 3.6 pF, two MIMs of 30 um a side. With 1.
 Cause: with the slow path closed, the fast loop's return ratio is band-pass, and at that corner its peak stays just under 1. Such a loop cannot oscillate and has no margin to read.
 
 Fix: `romslice.loop` lets a loop whose gain stays under 1 at every frequency set no margin, fails a loop still at or above 1 at the last frequency, and fails when no loop crosses at all. pm_deg is the lowest margin over every downward crossing of both breaks in both latch states.
+
+## Common mode of the extracted core
+
+On the first extracted core the sampled common mode missed its design target of 20 mV with 10 fF more on each output (`channel_loaded`), and at ff, 1.95 V, 0 C the plain `channel` read 27.5 mV against the 30 mV row. Steady samples differed by decision: -34 mV in flag-high cycles and -9 mV in flag-low ones.
+
+Cause: the extraction showed 0.92 fF from droop_n to vbp and 1.04 fF from clear_n to msense, where their met3 trunks ran side by side. Each droop_n fall put about 1.8 fC on the integrator node, which shifted the fixed loads for the rest of the cycle. The remaining error came from the weak fast path, about 3 dB of loop gain, so each kick decayed over more than half a cycle.
+
+Fix, in recorded steps, with `channel_loaded` at ss, 1.5 V, 100 C on the extracted core:
+
+| step | channel_loaded |
+|---|---|
+| first extraction | 29.5 mV |
+| latch trunks kept three pitches from the CMFB's high-impedance nodes in layout/core.py | 29.5 mV (channel at ff, 1.95 V, 0 C from 27.5 to 15.9 mV) |
+| load halves 15 to 12.5 um (gain 6.8 to 10.1 before, 5.6 to 8.4 after), so the 50 mV segment swings the outputs less | 25.1 mV |
+| three controlled-load units a side against the diode's two | 20.9 mV |
+| four units a side | 17.3 mV |
+| fixed loads 20 to 15 um, back to the diodes' current density | 14.8 mV |
+
+The slow loop's margin rose from 59 to 81 degrees at ss, 1.5 V, 0 C with the stronger fast path.
