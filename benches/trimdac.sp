@@ -1,4 +1,8 @@
 romslice trim DAC bench: switching point at every code, referred to the preamplifier input
+* schematic sub-blocks of the core
+.include spice/preamp.spice
+.include spice/cmfb.spice
+.include spice/strongarm.spice
 
 * supplies and bias
 vdd vdda 0 {vdd}
@@ -9,6 +13,7 @@ cib ibias 0 100f
 * reference, 10 kOhm source; its level is moved to find each switching point
 vrefs vrefs 0 {0.55*vtrip}
 rref vrefs vref 10k
+xrefcap vref 0 refcap
 
 vrail vrail 0 {vtrip}
 
@@ -21,6 +26,9 @@ xbias ibias vbn vdda 0 bias
 xpreamp vref vtap outp outm outmid vcmc vbp vbn vdda 0 preamp
 xcmfb outp outm outmid vcmc vbp vcmref vbn vdda 0 cmfb
 xlatch clk outp outm droop_n clear_n vdda 0 strongarm
+.include spice/wires/preamp.spice
+.include spice/wires/cmfb.spice
+.include spice/wires/strongarm.spice
 
 * trim bits from the logic supply through 1 kOhm
 vbit0 bit0 0 0
@@ -38,7 +46,7 @@ rbit4 bit4 t4 1k
 rbit5 bit5 t5 1k
 rbit6 bit6 t6 1k
 
-* meters on the DAC's ground and outputs
+* meters on the DAC's ground and outputs; the ground carries all of the DAC's current
 vground dacground 0 0
 vmeterp outp dacp 0
 vmeterm outm dacm 0
@@ -67,7 +75,6 @@ let bits = 0
 let bit = 0
 let level = 0
 let guess = 0
-let slope = 0
 let first = 0
 let second = 0
 let third = 0
@@ -75,6 +82,7 @@ let tap = 0
 let point = 0
 let gain = 0
 let delta = 0.5e-3
+let rounds = 0
 let common_error = 1e99
 
 * the tap does not depend on the reference or the code
@@ -100,29 +108,39 @@ while code < 128
     end
   end
 
-  * two points a small step apart give the gain, a third refines the crossing
-  let level = tap - guess
-  alter vrefs dc = $&level
-  op
-  let first = v(outp) - v(outm)
-  let supply[code] = i(vground)
-  let output_current[code] = i(vmeterp) + i(vmeterm)
-  let level = tap - guess - delta
-  alter vrefs dc = $&level
-  op
-  let second = v(outp) - v(outm)
-  let gain = (first - second)/delta
-  if gain > 0
-  else
-    echo "error: no gain at code $&code"
-    quit 1
+  * The first code starts 30 mV from its crossing, so it takes a second round from there.
+  let rounds = 1
+  if code = 0
+    let rounds = 2
   end
-  let point = guess + first/gain
-  let level = tap - point
-  alter vrefs dc = $&level
-  op
-  let third = v(outp) - v(outm)
-  let points[code] = point + third/gain
+  while rounds > 0
+    * Two points 0.5 mV apart give the gain and a first crossing, and a third point at that
+    * crossing corrects for the gain's change over the reach, to well under 1 uV.
+    let level = tap - guess
+    alter vrefs dc = $&level
+    op
+    let first = v(outp) - v(outm)
+    let supply[code] = i(vground)
+    let output_current[code] = i(vmeterp) + i(vmeterm)
+    let level = tap - guess - delta
+    alter vrefs dc = $&level
+    op
+    let second = v(outp) - v(outm)
+    let gain = (first - second)/delta
+    if gain > 0
+    else
+      echo "error: no gain at code $&code"
+      quit 1
+    end
+    let point = guess + first/gain
+    let level = tap - point
+    alter vrefs dc = $&level
+    op
+    let third = v(outp) - v(outm)
+    let points[code] = point + third/gain
+    let guess = points[code]
+    let rounds = rounds - 1
+  end
   if code = 64
     let common_error = 1000*((v(outp) + v(outm))/2 - v(vcmref))
   end
@@ -150,11 +168,9 @@ foreach setting 0 64 127
   destroy all
   let index = index + 2
 end
-print capacitance
 
 let steps = points[1,127] - points[0,126]
 let step_mv = 1000*maximum(steps)
-let least_step_mv = 1000*minimum(steps)
 let mean_step = (points[127] - points[0])/127
 let dnl_lsb = maximum(abs(steps/mean_step - 1))
 let reach_low = points[64] - points[0]

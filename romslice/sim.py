@@ -10,7 +10,7 @@ import sys
 from romslice.corner import header
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-LEAVES = ["divider", "refcap", "bias", "preamp", "cmfb", "strongarm", "srlatch"]
+LEAVES = ["divider", "refcap", "bias", "preamp", "cmfb", "strongarm", "srlatch", "trimdac"]
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)", re.IGNORECASE)
 

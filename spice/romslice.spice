@@ -1,5 +1,5 @@
 * romslice threshold channel
-.subckt romslice vdda vssa vrail vref ibias clk flag flag_n
+.subckt romslice vdda vssa vrail vref ibias clk flag flag_n t0 t1 t2 t3 t4 t5 t6
 xdivider vrail vtap vssa divider
 xrefcap vref vssa refcap
 xbias ibias vbn vdda vssa bias
@@ -7,6 +7,9 @@ xbias ibias vbn vdda vssa bias
 * vref on inp and vtap on inm, so a droop drives outp above outm and sets flag
 xcore vref vtap clk vbn droop_n clear_n outp outm vcmref vdda vssa core
 xsr droop_n clear_n flag flag_n vdda vssa srlatch
+
+* offset trim on the preamplifier outputs, code 64 is no shift
+xtrim outp outm t0 t1 t2 t3 t4 t5 t6 vbn vdda vssa trimdac
 
 * route from the core to the SR latch
 cw_droop_n droop_n vssa 2f
