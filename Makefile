@@ -10,7 +10,7 @@ TEMP ?= 27
 SEEDS ?= 40
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup tables sim mc crossings check test signoff gds drc lvs pex datasheet
+.PHONY: setup tables sim mc crossings wires check test signoff gds drc lvs pex datasheet
 
 setup:
 	bash tools/setup.sh
@@ -24,6 +24,10 @@ sim:
 
 mc:
 	$(PYTHON) -m romslice.mc --seeds $(SEEDS)
+
+# wire loads of the benches built on the core's sub-blocks, from the extraction
+wires: pex
+	$(PYTHON) tools/wires.py
 
 # each block's shortest bench at the corner crossings, outside CI; writes doc/crossings.md
 crossings: gds
