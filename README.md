@@ -1,31 +1,42 @@
 # romslice
 
-romslice is one threshold channel of an on-die supply-droop detector in SKY130. It watches a core rail of 1.6 to 1.95 V through a resistor divider, compares the tap with a reference on every rising edge of a 400 MHz clock, and raises `flag` for each cycle in which the rail sat below its threshold. Everything is hand-written SPICE on the kit's `nfet_01v8`, `pfet_01v8` and `res_high_po`, sized from the gm/ID tables in `tables/`.
+romslice is one threshold channel of an on-die supply-droop detector in SKY130. It watches a core rail of 1.6 to 1.95 V through a resistor divider, compares the tap with a reference on every rising edge of a 400 MHz clock, and raises `flag` for each cycle in which the rail sat below its threshold. Everything is hand-written SPICE on the kit's `nfet_01v8`, `pfet_01v8`, `res_high_po` and `cap_mim_m3_1`, sized from the gm/ID tables in `tables/`. The core (preamplifier, CMFB and StrongARM) is drawn by `layout/core.py` and extracted.
 
 ```
- vrail ──[9 x 2k]──┬──[11 x 2k]── vssa
-                   │ vtap
-                   ▼
- vref ──────► preamp (NMOS pair, split PMOS loads, 18 kOhm differential load)
-                   │ outp, outm            ▲ vcmc (fast)    ▲ vbp (slow)
-                   ├──────────────────► cmfb: sense pair, tracking diodes (vcmref),
-                   │                         reference pair, midpoint integrator
-                   ▼
- clk ───────► StrongARM ── droop_n, clear_n ──► NAND SR latch ──► flag, flag_n
- ibias ─────► bias (diode, filtered vbn) ──► tail, sinks, tracking current
+ vrail ──[9 x 2k ║ 1.7 pF]──┬──[11 x 2k ║ 1.2 pF]── vssa
+                            │ vtap
+                            ▼
+ vref ──┬──────────► preamp (48/0.5 NMOS pair, split PMOS loads, res_high_po differential load)
+   3.6 pF (refcap)          │ outp, outm            ▲ vcmc (fast)    ▲ vbp (slow)
+                            ├──────────────────► cmfb: sense pair, tracking diodes (vcmref),
+                            │                         reference pair, midpoint integrator
+ t0..t6 ──► trim DAC ══════►│ (current steering, code 64 = no shift)
+                            ▼
+ clk ────────────► StrongARM ── droop_n, clear_n ──► NAND SR latch ──► flag, flag_n
+ ibias ──────────► bias (diode, filtered vbn) ──► tail, sinks, tracking current, DAC
 ```
 
 The preamplifier's positive input is `vref` and its negative input is `vtap`, so a droop drives `outp` above `outm`. The StrongARM node above the device driven by `outp` falls on a droop and is named `droop_n`. It sets the SR latch, and `clear_n` resets it.
+
+## Divider and reference
+
+The divider is 20 res_high_po units of 1.41 by 7.5 um, 9 over 11. A MIM across each section makes it a compensated attenuator (C_top R_top = (C_bot + C_tap) R_bot), so a fast rail edge reaches the tap by the capacitor ratio and a slow one by the resistor ratio. C_bot is about eight times the tap's other capacitance (mostly the input pair's, about 155 fF), because the MIMs move with the cap corner and the MOS input does not. The tap follows a 100 mV/ns rail edge within 5 ps at every corner.
+
+`vref` gets 3.6 pF of MIM (`refcap`) behind the reference's own 10 kOhm. When the input pair swings from fully switched to balanced after a deep droop, its gate charge moves by 16 to 24 fC, and a smaller capacitor leaves vref off by more than the 10 mV overdrive at the next edge.
 
 ## Common-mode feedback
 
 The output common mode is held on `vcmref`, the gate voltage of two diode-connected NMOS devices that carry the tracking current I_T (20 uA) and sit in the input pair's row. vcmref follows the NMOS threshold, so the StrongARM's input overdrive stays near 0.2 V at every corner.
 
 The loop has two paths into the split PMOS loads:
-- The fast path is the plan's pseudo-differential sense pair on `outp` and `outm`. Its current I_S is mirrored into `vcmc`, where a reference pair gated by `vcmref` sinks I_R and a vbn mirror sinks I_L0. The load-bias diode at `vcmc` carries I_L0 + I_R - I_S and drives the controlled 20 uA part of each load.
-- The slow path senses the midpoint of the differential load resistor, which is the linear average of the outputs, against one reference device on `vcmref`, and integrates the difference on a 0.3 pF capacitor at `vbp`. `vbp` drives the fixed 80 uA part of each load.
+- The fast path is the pseudo-differential sense pair on `outp` and `outm`. Its current I_S is mirrored into `vcmc`, where a reference pair gated by `vcmref` sinks I_R and a vbn mirror sinks I_L0. The load-bias diode at `vcmc` (two units) carries I_L0 + I_R - I_S and drives the controlled part of each load (four units, 40 uA).
+- The slow path senses the midpoint of the differential load resistor, which is the linear average of the outputs, against one reference device on `vcmref`, and integrates the difference on a 0.3 pF MIM at `vbp`. `vbp` drives the fixed 60 uA part of each load.
 
-At DC the integrator forces the true common mode onto `vcmref`, so the output conductance of the short PMOS devices and the square-law error of the sense pair drop out of the static error. The fast path handles the kickback of every clock edge. Sensing the midpoint also keeps the integrator right after a deep droop, when one output is cut off and the square-law pair reads the common mode far too high.
+At DC the integrator forces the true common mode onto `vcmref`, so the output conductance of the short PMOS devices and the square-law error of the sense pair drop out of the static error. The fast path settles the kickback of every clock edge within the half cycle. Sensing the midpoint also keeps the integrator right after a deep droop, when one output is cut off and the square-law pair reads the common mode far too high. `cmfb_loop` breaks each loop in turn (vcmc, then vbp) with the other closed, in both latch states, and reports the lowest margin over every downward unity crossing.
+
+## Trim DAC
+
+Seven bits t0 to t6 at vccd levels steer 130 unit sinks of about 0.38 uA (from vbn) between `outp` and `outm` through one cascode per output, so the common-mode current does not depend on the code. Code 64 is no shift, and each code step up moves the switching point of vtap - vref up by one step (0.43 to 0.56 mV over the corners, reach 26 to 34 mV either way). Every bench runs at code 64, with the bits driven through 1 kOhm. The search logic that sets the code is not built yet.
 
 ## Ports
 
@@ -37,40 +48,53 @@ At DC the integrator forces the true common mode onto `vcmref`, so the output co
 | vref | analog input | 0.88 to 1.07 V | threshold times 0.55, from a source of about 10 kOhm |
 | ibias | bias input | 20 uA | current into the pin, sunk by the bias diode |
 | clk | digital input | 400 MHz, 50% duty | the latch evaluates while clk is high |
+| t0 to t6 | digital inputs | vssa to vccd (1.6 to 1.95 V) | trim code, t6 the most significant bit; 64 is no shift |
 | flag | digital output | vssa to vdda | 1 when vtap was below vref at the last rising edge |
 | flag_n | digital output | vssa to vdda | complement of flag |
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads, from `signoff run signoff/romslice.toml` at the five locked corners (tt 1.8 V 27 C, ss 1.5 V 0 and 100 C, ff 1.95 V 0 C, ff 1.5 V 100 C). No layout is drawn yet, so none is extracted, and the delay row, which the specification states on the extracted core, is met on the schematic only.
+The figures below are from `signoff run signoff/romslice.toml` on commit 9504c3e, with the core extracted from its layout (C only) and the divider, reference filter, bias, trim DAC and SR latch as schematics with junction areas and estimated wire loads. The run covers the five locked corners and seven crossings kept as corners (tt, 1.8 V, 27 C and tt, 1.5 V, 100 C, ff, 1.5 V, 0 and 100 C and ff, 1.95 V, 0 C, each with res and cap high and vtrip 1.95 V; ss, 1.5 V, 0 C with res and cap high at vtrip 1.75 V and low at vtrip 1.95 V). Rows built on the core's sub-blocks (cmfb_loop, headroom, preamp_ac, noise, rail_step, trimdac, latch) run those sub-blocks as schematics with the extraction's wire loads. `signoff run signoff/core.toml` holds the drawn core to zero DRC errors in KLayout and Magic, an LVS match and its own delay row.
 
-| row | limit | worst (schematic) | where |
-|---|---|---|---|
-| wrong decisions, 100 clocks at +-10 mV | 0 | 0 | every corner |
-| delay at 10 mV | 1.2 ns | 0.575 ns | ss_1v50_0c |
-| offset sigma, 40 seeds at 1.5 V | 6 mV | 5.72 mV | tt_1v80_27c |
-| yield at +-20 mV, 40 seeds | 1 of 40 | 0 of 40 | ss_1v50_0c |
-| CMFB phase margin | 55 deg | 98.3 deg | ff_1v95_0c |
-| output common mode from target | 30 mV | 18.9 mV | ss_1v50_0c |
-| input-referred noise (estimate) | 1 mV rms | 0.57 mV rms | ff_1v95_0c at 100 C |
-| current from both rails | 0.9 mA | 0.425 mA | tt_1v80_27c |
-| start-up settling | 200 ns | 13.0 ns | ff_1v95_0c |
-| recovery from 0.7 vtrip, first decision | right within 1.2 ns | right, 0.705 ns | ss_1v50_100c |
-| recovery from a 1.95 V rail at vtrip 1.6 V | right within 1.2 ns | right, 0.774 ns | ss_1v50_0c |
-| output common mode over vcmref shift | 0.9 to 1.1 | 1.06 | ss_1v50_100c |
-| model against transistors | 15% | not built | |
+| row | limit | worst | netlist | where |
+|---|---|---|---|---|
+| wrong decisions, 100 clocks at +-10 mV | 0 | 0 | extracted core | every corner |
+| delay at 10 mV | 1.2 ns | 0.654 ns | extracted core | ss, 1.5 V, 0 C, res and cap low, vtrip 1.95 V |
+| offset sigma, 40 seeds at 1.5 V | 6 mV | 3.65 mV | schematic | tt, 1.5 V, 27 C |
+| yield at +-20 mV, 40 seeds | 1 of 40 | 0 of 40 | extracted core | ss_1v50_0c |
+| CMFB phase margin | 55 deg | 77.7 deg | schematic with extracted wire loads | ss, 1.5 V, 0 C, res and cap low, vtrip 1.95 V |
+| output common mode from target | 30 mV | 17.1 mV | extracted core | tt_1v80_27c |
+| input-referred noise (estimate) | 1 mV rms | 0.32 mV rms | schematic with extracted wire loads | ff_1v95_0c at 100 C |
+| current from both rails | 0.9 mA | 0.496 mA | extracted core | tt_1v80_27c |
+| start-up settling | 200 ns | 20.5 ns | extracted core | ss_1v50_100c |
+| recovery from 0.7 vtrip, first decision | right within 1.2 ns | right, 0.606 ns | extracted core | ss, 1.5 V, 0 C, low, 1.95 V |
+| recovery from a 1.95 V rail at vtrip 1.6 V | right within 1.2 ns | right, 0.985 ns | extracted core | ss, 1.5 V, 0 C, low, 1.95 V |
+| output common mode over vcmref shift | 0.9 to 1.1 | 0.98 to 1.03 | schematic with extracted wire loads | every corner |
+| tap lag on a 100 mV/ns rail edge | 100 ps | -4.6 ps (a lead) | schematic with extracted wire loads | ff, 1.5 V, 100 C, high, 1.95 V |
+| headroom of every preamplifier and CMFB device | 50 mV | 57.1 mV | schematic with extracted wire loads | ss, 1.5 V, 0 C, low, 1.95 V |
+| trim step at the preamplifier input | 0.7 mV | 0.564 mV | schematic with extracted wire loads | ff, 1.5 V, 100 C, high, 1.95 V |
+| trim reach either way | 25 mV | 26.1 mV | schematic with extracted wire loads | ss, 1.5 V, 0 C, low, 1.95 V |
+| trim DNL | 0.5 LSB | 0.068 LSB | schematic with extracted wire loads | ss_1v50_100c |
+| trim DAC current | 60 uA | 55.8 uA | schematic | ff, 1.95 V, 0 C, high, 1.95 V |
+| trim DAC load on each output | 4 fF | 3.82 fF | schematic | ss_1v50_100c |
+| core delay, clock to droop_n or clear_n at 10 mV (signoff/core.toml) | 1.0 ns | 0.20 ns | extracted core | ss_1v50_100c |
+| model against transistors | 15% | not built | | |
+| trim search, calibration, logic bench, reset, slack, routing | | not built | | |
 
-Stretch rows, printed and gating nothing: the delay at ss_1v50_100c is 0.532 ns against 0.9 ns, and the offset sigma of 5.72 mV misses the 3 mV stretch. The design targets of the review runs are printed the same way. The preamplifier gain is 4.7 to 6.3 against a target of 6 to 8, its input capacitance 26.5 to 32.3 fF against 30 fF, its bandwidth at least 796 MHz, the divider's own tap error sigma 1.36 mV, and the StrongARM time constant at most 143 ps at ss, 1.5 V, 0 C.
+The delay row is the specification's headline figure, stated on the extracted core. Its design target of 0.9 ns at ss, 1.5 V, 0 C is met (0.634 ns there), and so is the output common-mode target of 20 mV with 10 fF more on each output (13.3 mV, stretch row `output_cm_loaded`). The offset sigma of 3.65 mV meets its design target of 5.0 mV and misses the 3 mV stretch.
 
-What is not built yet (the layout, extraction, the behavioural model, the datasheet, the planted faults and the offset trim) is listed in `signoff/pending`, which CI prints.
+Stretch rows and design targets that are missed are printed by the run and listed in `signoff/pending`: the preamplifier gain is 5.4 to 8.2 against 6 to 8, its bandwidth 466 MHz against 500 MHz at ss, 1.5 V, 100 C, its input capacitance 123 to 143 fF against the first cut's 30 fF (the compensated divider is sized for it), and the StrongARM time constant 161 ps against 150 ps at ss, 1.5 V, 0 C. The corner crossings outside CI are in `doc/crossings.md`.
+
+What is not built yet (the trim search logic with its benches and flow, the behavioural model, the datasheet and the planted faults) is listed in `signoff/pending`, which CI prints.
 
 ## Tools
 
 The project needs:
-- `signoff`, the sign-off command installed on the machine. It runs the benches at every corner and over mismatch and holds each figure to the locked limits. Only a run whose last line is SIGNOFF PASS is signed off; while rows or parts stand in `signoff/pending` it ends SIGNOFF OPEN.
+- `signoff`, the sign-off command installed on the machine. It runs the benches at every corner and over mismatch, checks the drawn core (DRC in KLayout and Magic, LVS with Magic and netgen, C-only extraction) and holds each figure to the locked limits. Only a run whose last line is SIGNOFF PASS is signed off; while rows or parts stand in `signoff/pending` it ends SIGNOFF OPEN.
 - ngspice 45 with its shared library (the offset bench drives one ngspice a seed through it).
-- The SKY130 PDK under `PDK_ROOT` (sky130A, `libs.tech/combined`).
-- Python 3 with numpy, scipy, pytest and matplotlib, installed into `.venv` by `make setup`.
+- The SKY130 PDK under `PDK_ROOT` (sky130A, `libs.tech/combined`, and the KLayout and Magic set-up that signoff uses).
+- Python 3 with numpy, scipy, pytest, matplotlib and gdstk, installed into `.venv` by `make setup`.
+- KLayout, for the layout picture (`klayout -zz -r layout/plot.py`).
 - GNU make.
 
 ## Running
@@ -82,19 +106,32 @@ make setup
 make check
 ```
 
-`make setup` makes the Python environment. `make check` is the test command: pytest on the product code, then `signoff run` on each configuration in `signoff/`. The main job is `make sim CORNER=ss VDD=1.5 TEMP=100`, the whole channel for 100 alternating clocks at one corner, and `make mc SEEDS=40` finds each seed's offset by bisection. `make tables` writes the gm/ID tables again. `make gds`, `drc`, `lvs`, `pex` and `datasheet` are not built yet and exit with an error.
+`make setup` makes the Python environment. `make check` is the test command: pytest on the product code, then `make gds` and `signoff run` on each configuration in `signoff/`.
 
-Measured on this machine (8 cores): a 100-clock channel run (`make sim CORNER=ss VDD=1.5 TEMP=100`) takes 12 s, and the whole CI run (`bash .ci/run` in a fresh clone with an empty HOME, setup included) took 1 min 54 s and 2 min 22 s in two runs, of which `signoff run` is about 1 min 40 s to 2 min. `make mc SEEDS=40` takes about a minute.
+| target | what it does |
+|---|---|
+| `make sim CORNER=ss VDD=1.5 TEMP=100` | the whole channel for 100 alternating clocks at one corner, on the schematic (no extracted wiring) |
+| `make mc SEEDS=40` | each seed's offset by bisection, at tt and 1.5 V |
+| `make tables` | writes the gm/ID tables again |
+| `make gds` | draws the core into build/gds/core.gds |
+| `make drc`, `make lvs`, `make pex` | the core's DRC, LVS and C-only extraction (build/extracted/core.spice) |
+| `make wires` | writes the sub-block benches' wire loads (`spice/wires/`) from the extraction |
+| `make crossings` | each block's shortest bench at 22 corner crossings, written to doc/crossings.md |
+
+`make datasheet` is not built yet and exits with an error.
+
+Measured on this machine (8 cores): a 100-clock channel run (`make sim CORNER=ss VDD=1.5 TEMP=100`) takes 17 s, and `signoff run signoff/romslice.toml` took 16 min with the other work of the machine idle.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
-| spice/ | one block a file, `core.spice` and `romslice.spice` above them |
-| benches/ | the ngspice decks of every bench |
-| romslice/ | product code: raw-file, delay, common-mode and table readers, the bisection and its ngspice driver, the bench figures, the deck builder |
-| tools/ | the table generator and the setup script |
+| spice/ | one block a file, `core.spice` and `romslice.spice` above them, the wire loads of the sub-block benches in `spice/wires/` (generated by `tools/wires.py`), `trimdac.spice` typed out by `tools/trimdac_netlist.py` |
+| layout/ | `core.py`, the gdstk script that draws the core from the spice files, and `plot.py` for `doc/core_layout.png` |
+| benches/ | the ngspice decks of every bench, with shared parts in `benches/parts/` |
+| romslice/ | product code: raw-file, delay, common-mode, loop-margin and table readers, the bisection and its ngspice driver, the bench figures, the deck builder |
+| tools/ | the table, trim DAC netlist, wire-load and crossing generators, and the setup script |
 | tables/ | gm/ID, fT and gm/gds tables (generated by `tools/tables.py`) |
-| signoff/ | the sign-off configuration, the copied lock and the pending list |
+| signoff/ | the sign-off configurations (`romslice.toml`, `core.toml`), the copied lock and the pending list |
 | tests/ | pytest cases, with their inputs in `tests/cases/` |
-| doc/ | the design review table and the design notes |
+| doc/ | the design review table, the design notes, the crossings and the layout picture |

@@ -153,3 +153,39 @@ Fix, in recorded steps, with `channel_loaded` at ss, 1.5 V, 100 C on the extract
 | fixed loads 20 to 15 um, back to the diodes' current density | 14.8 mV |
 
 The slow loop's margin rose from 59 to 81 degrees at ss, 1.5 V, 0 C with the stronger fast path.
+
+## Offset with the larger pair and the stretch row
+
+The offset sigma fell from 5.72 mV (10/0.5 pair) to 2.62 mV with the 48/0.5 pair, the compensated divider and the 15 um load halves (`signoff sim signoff/romslice.toml offset`, 40 seeds at tt, 1.5 V, schematic core, no trim DAC). That met the 3 mV stretch. With the stronger fast path (four 2/0.15 controlled-load units a side), the shorter load halves and the trim DAC at code 64, the sign-off run reads 3.65 mV, which meets the design target of 5.0 mV and misses the stretch.
+
+Cause, not separated by runs: the controlled loads are short PMOS devices chosen for the fast path's poles, and their mismatch goes straight into the differential current. Eight of them now carry 40 uA a side where four carried 20 uA. The lower gain passes more of the StrongARM's offset, and the DAC's unit sinks add their own at code 64. The stretch is left as a printed miss, because the common-mode target needs the stronger fast path, and the trim removes the offset once the search is built.
+
+## Trim DAC
+
+Met on the way to the trim DAC, each with its fix:
+
+| failure | cause | fix |
+|---|---|---|
+| feed current 2 to 24% low over the corners | one 1.6/1 feed device in weak inversion, with its narrow-width threshold shift | four 5.4/1 in series at the bias diode's L and density |
+| 4.4 to 26 fF on each output | switches and per-bit cascodes on the outputs, switches in triode letting the sink drains through | every bit steers into a sum node behind one cascode per output |
+| 6.7 fF on one output at the end codes | a cascode with no current leaves its sum node on the output | one fixed unit on each side, with the half-step unit moved so the null stays at code 64 |
+| 4.1 to 5.5 fF with long unit sinks | the units' drain charge passes the cascode at about C over its gm/gds | 0.42/4 units, the highest cascode bias that the headroom allows |
+| cascode in triode at ff, 100 C, 1.95 V | a long diode stack for the cascode bias followed the supply | the cascode gate from a copy of the cascode on a 0.42/3 diode |
+| 6 to 7% spread of reach and current | a 2/1 PMOS mirror | 4/4 |
+| 13 fF at ff, 1.5 V, 100 C | a second cascode under each bit ran out of headroom at a 0.89 V output | dropped |
+
+The 0.42/4 units leave about 4% mismatch each, so 2 of 20 mismatch samples at tt came out with a DNL above 1 LSB. This stays listed in `signoff/pending`.
+
+## Drawing the core
+
+Met while drawing the core with layout/core.py, each mended in the script:
+
+| check | cause | fix |
+|---|---|---|
+| via2 enclosure (Magic via2.4a, KLayout via2.5) | 0.32 um met2 pads on the rail-to-trunk vias left 0.06 um where 0.085 um is needed on one pair of sides | 0.5 um pads |
+| met3 minimum area | a supply trunk that touched one rail only was 0.4 by 0.4 um | trunks at least 0.6 um long |
+| licon to p-diffusion (Magic licon.9, psdm.5a) | the gate bar's poly contact sat 0.23 um from p-diffusion | the bar starts 0.16 um above the diffusion |
+| off-grid shapes (KLayout x.1b) | halved coordinates on the resistor heads | every coordinate snapped to 5 nm |
+| met1 width on 0.35 um resistor heads | 0.25 um of met1 under via1 | at least 0.34 um |
+| LVS: the MIM's bottom plate off vssa | with a wide resistor row the plate missed the right vssa trunk | that trunk always spans the plate |
+| wrong decisions in core_delay | a sign flip every edge through 10 kOhm into the 48/0.5 pair's gates had not settled by the next edge | each sign is held for four edges, with three edges of settling between |
