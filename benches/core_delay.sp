@@ -1,4 +1,4 @@
-* Core delay bench: clock edge to droop_n or clear_n at 10 mV
+romslice core delay bench: clock edge to droop_n or clear_n at 10 mV, on the core alone
 
 .param vdiff=10m vcm={0.55*vtrip}
 .csparam vdd={vdd}

@@ -54,7 +54,7 @@ Seven bits t0 to t6 at vccd levels steer 130 unit sinks of about 0.38 uA (from v
 
 ## Results
 
-The figures below are from `signoff run signoff/romslice.toml` on commit 9504c3e, with the core extracted from its layout (C only) and the divider, reference filter, bias, trim DAC and SR latch as schematics with junction areas and estimated wire loads. The run covers the five locked corners and seven crossings kept as corners (tt, 1.8 V, 27 C and tt, 1.5 V, 100 C, ff, 1.5 V, 0 and 100 C and ff, 1.95 V, 0 C, each with res and cap high and vtrip 1.95 V; ss, 1.5 V, 0 C with res and cap high at vtrip 1.75 V and low at vtrip 1.95 V). Rows built on the core's sub-blocks (cmfb_loop, headroom, preamp_ac, noise, rail_step, trimdac, latch) run those sub-blocks as schematics with the extraction's wire loads. `signoff run signoff/core.toml` holds the drawn core to zero DRC errors in KLayout and Magic, an LVS match and its own delay row.
+The figures below are from the `signoff run signoff/romslice.toml` of `bash .ci/run` in a clean clone of commit aaeb5fa, with the core extracted from its layout (C only) and the divider, reference filter, bias, trim DAC and SR latch as schematics with junction areas and estimated wire loads. The run covers the five locked corners and seven crossings kept as corners (tt, 1.8 V, 27 C and tt, 1.5 V, 100 C, ff, 1.5 V, 0 and 100 C and ff, 1.95 V, 0 C, each with res and cap high and vtrip 1.95 V; ss, 1.5 V, 0 C with res and cap high at vtrip 1.75 V and low at vtrip 1.95 V). Rows built on the core's sub-blocks (cmfb_loop, headroom, preamp_ac, noise, rail_step, trimdac, latch) run those sub-blocks as schematics with the extraction's wire loads. `signoff run signoff/core.toml` holds the drawn core to zero DRC errors in KLayout and Magic, an LVS match and its own delay row.
 
 | row | limit | worst | netlist | where |
 |---|---|---|---|---|
@@ -62,7 +62,7 @@ The figures below are from `signoff run signoff/romslice.toml` on commit 9504c3e
 | delay at 10 mV | 1.2 ns | 0.654 ns | extracted core | ss, 1.5 V, 0 C, res and cap low, vtrip 1.95 V |
 | offset sigma, 40 seeds at 1.5 V | 6 mV | 3.65 mV | schematic | tt, 1.5 V, 27 C |
 | yield at +-20 mV, 40 seeds | 1 of 40 | 0 of 40 | extracted core | ss_1v50_0c |
-| CMFB phase margin | 55 deg | 77.7 deg | schematic with extracted wire loads | ss, 1.5 V, 0 C, res and cap low, vtrip 1.95 V |
+| CMFB phase margin | 55 deg | 77.8 deg | schematic with extracted wire loads | ss, 1.5 V, 0 C, res and cap low, vtrip 1.95 V |
 | output common mode from target | 30 mV | 17.1 mV | extracted core | tt_1v80_27c |
 | input-referred noise (estimate) | 1 mV rms | 0.32 mV rms | schematic with extracted wire loads | ff_1v95_0c at 100 C |
 | current from both rails | 0.9 mA | 0.496 mA | extracted core | tt_1v80_27c |
@@ -70,20 +70,20 @@ The figures below are from `signoff run signoff/romslice.toml` on commit 9504c3e
 | recovery from 0.7 vtrip, first decision | right within 1.2 ns | right, 0.606 ns | extracted core | ss, 1.5 V, 0 C, low, 1.95 V |
 | recovery from a 1.95 V rail at vtrip 1.6 V | right within 1.2 ns | right, 0.985 ns | extracted core | ss, 1.5 V, 0 C, low, 1.95 V |
 | output common mode over vcmref shift | 0.9 to 1.1 | 0.98 to 1.03 | schematic with extracted wire loads | every corner |
-| tap lag on a 100 mV/ns rail edge | 100 ps | -4.6 ps (a lead) | schematic with extracted wire loads | ff, 1.5 V, 100 C, high, 1.95 V |
+| tap lag on a 100 mV/ns rail edge | 100 ps | -4.63 ps (a lead) | schematic with extracted wire loads | ff, 1.5 V, 100 C, high, 1.95 V |
 | headroom of every preamplifier and CMFB device | 50 mV | 57.1 mV | schematic with extracted wire loads | ss, 1.5 V, 0 C, low, 1.95 V |
 | trim step at the preamplifier input | 0.7 mV | 0.564 mV | schematic with extracted wire loads | ff, 1.5 V, 100 C, high, 1.95 V |
 | trim reach either way | 25 mV | 26.1 mV | schematic with extracted wire loads | ss, 1.5 V, 0 C, low, 1.95 V |
 | trim DNL | 0.5 LSB | 0.068 LSB | schematic with extracted wire loads | ss_1v50_100c |
 | trim DAC current | 60 uA | 55.8 uA | schematic | ff, 1.95 V, 0 C, high, 1.95 V |
 | trim DAC load on each output | 4 fF | 3.82 fF | schematic | ss_1v50_100c |
-| core delay, clock to droop_n or clear_n at 10 mV (signoff/core.toml) | 1.0 ns | 0.20 ns | extracted core | ss_1v50_100c |
+| core delay, clock to droop_n or clear_n at 10 mV (signoff/core.toml) | 1.0 ns | 0.215 ns | extracted core | ss, 1.5 V, 0 C, low, 1.95 V |
 | model against transistors | 15% | not built | | |
 | trim search, calibration, logic bench, reset, slack, routing | | not built | | |
 
 The delay row is the specification's headline figure, stated on the extracted core. Its design target of 0.9 ns at ss, 1.5 V, 0 C is met (0.634 ns there), and so is the output common-mode target of 20 mV with 10 fF more on each output (13.3 mV, stretch row `output_cm_loaded`). The offset sigma of 3.65 mV meets its design target of 5.0 mV and misses the 3 mV stretch.
 
-Stretch rows and design targets that are missed are printed by the run and listed in `signoff/pending`: the preamplifier gain is 5.4 to 8.2 against 6 to 8, its bandwidth 466 MHz against 500 MHz at ss, 1.5 V, 100 C, its input capacitance 123 to 143 fF against the first cut's 30 fF (the compensated divider is sized for it), and the StrongARM time constant 161 ps against 150 ps at ss, 1.5 V, 0 C. The corner crossings outside CI are in `doc/crossings.md`.
+Stretch rows and design targets that are missed are printed by the run and listed in `signoff/pending`: the preamplifier gain is 5.4 to 8.2 against 6 to 8, its bandwidth 468 MHz against 500 MHz at ss, 1.5 V, 100 C, its input capacitance 123 to 143 fF against the first cut's 30 fF (the compensated divider is sized for it), and the StrongARM time constant 167 ps against 150 ps at ss, 1.5 V, 0 C. The corner crossings outside CI are in `doc/crossings.md`.
 
 What is not built yet (the trim search logic with its benches and flow, the behavioural model, the datasheet and the planted faults) is listed in `signoff/pending`, which CI prints.
 
@@ -120,7 +120,7 @@ make check
 
 `make datasheet` is not built yet and exits with an error.
 
-Measured on this machine (8 cores): a 100-clock channel run (`make sim CORNER=ss VDD=1.5 TEMP=100`) takes 17 s, and `signoff run signoff/romslice.toml` took 16 min with the other work of the machine idle.
+Measured on this machine (8 cores): a 100-clock channel run (`make sim CORNER=ss VDD=1.5 TEMP=100`) takes 17 s. The whole CI run (`bash .ci/run` in a fresh clone with an empty HOME, setup included) took 18 min 41 s, of which `signoff run signoff/romslice.toml` is about 18 min and `signoff/core.toml` under a minute.
 
 ## Layout of the repository
 
