@@ -120,7 +120,7 @@ make check
 
 `make datasheet` is not built yet and exits with an error.
 
-Measured on this machine (8 cores): a 100-clock channel run (`make sim CORNER=ss VDD=1.5 TEMP=100`) takes 17 s. The whole CI run (`bash .ci/run` in a fresh clone with an empty HOME, setup included) took 18 min 41 s, of which `signoff run signoff/romslice.toml` is about 18 min and `signoff/core.toml` under a minute.
+Measured on this machine (8 cores): a 100-clock channel run on the schematic with the trim DAC (`make sim CORNER=ss VDD=1.5 TEMP=100`) took 71 s. The whole CI run (`bash .ci/run` in a fresh clone with an empty HOME, setup included) took 18 min 41 s, of which `signoff run signoff/romslice.toml` is about 18 min and `signoff/core.toml` under a minute.
 
 ## Layout of the repository
 
