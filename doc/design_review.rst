@@ -136,12 +136,12 @@ The first cut was measured against the specification's ranges, and the revised p
    * - F5
      - The tap lags the rail by 0.46 to 0.54 ns, so on a 75 mV/ns edge the channel decides on a rail 20 to 35 mV stale, and vref is pulled by the pair's common source.
      - breaks per-cycle function
-     - A MIM across each section with C_top R_top = (C_bot + C_tap) R_bot, C_bot about 8 C_tap so the fast ratio holds within 0.7% at both cap corners, and 3.6 pF of MIM on vref (refcap).
+     - A MIM across each section with C_top R_top = (C_bot + C_tap) R_bot, C_bot about 8 C_tap so the fast ratio holds within 0.7% at both cap corners (0.9967 to 1.0066 of 0.55 in the sign-off run of ``bash .ci/run`` on commit aaeb5fa), and 3.6 pF of MIM on vref (refcap).
      - ``rail_step`` (row ``rail_step``, 100 ps either way, and stretch row ``divider_fast_ratio``, 1%).
    * - F6
      - Another 40 seeds gave an offset sigma of 5.75 mV, 4% under the limit.
      - thin margin on offset_sigma
-     - The 48/0.5 pair and the higher preamplifier gain. The 3 mV stretch is met on the sign-off seeds.
+     - The 48/0.5 pair. The sign-off run of ``bash .ci/run`` on commit aaeb5fa reads 3.65 mV on the schematic core, which meets the 5.0 mV design target and misses the 3 mV stretch (design notes).
      - ``offset`` over 40 seeds at 1.5 V (rows ``offset_sigma`` and ``offset_sigma_stretch``).
    * - F7
      - ``cmfb_loop`` breaks only the fast path, so the slow loop through vbp is never shown stable.

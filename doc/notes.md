@@ -1,6 +1,6 @@
 # Design notes
 
-Each entry is a design failure met while building the channel, with its cause and the fix. Figures come from schematic simulations named in the entry.
+Each entry is a design failure met while building the channel, with its cause and the fix. Figures come from the simulations named in each entry, on the schematic unless the entry names the extracted core. "The CI sign-off run" is `signoff run signoff/romslice.toml` inside `bash .ci/run` in a clean clone of commit aaeb5fa, with the core extracted.
 
 ## Output common mode with replica-biased fixed loads
 
@@ -109,7 +109,7 @@ The 48/0.5 pair on the 320/1 tail stays. The next device, the slow path's refere
 
 The slow path's integrating capacitor was an NMOS gate (6/6) from vbp to vssa. vbp sits near 0.39 V at ss, 1.5 V, 0 C, under the threshold, where the gate gave 0.14 pF instead of 0.3 pF and a different value at every corner.
 
-Fix: a MIM of 12.25 by 12.25 um (0.3 pF), which does not depend on its bias. The slow loop's margin is 61 to 80 degrees over the twelve corners (`cmfb_loop`).
+Fix: a MIM of 12.25 by 12.25 um (0.3 pF), which does not depend on its bias. The slow loop's margin was 61 to 80 degrees over the twelve corners (`cmfb_loop`, before the stronger fast path), and the lowest margin is 77.8 to 86.9 degrees in the CI sign-off run.
 
 ## Tap lag with the larger pair
 
@@ -117,7 +117,7 @@ With the 48/0.5 pair the plain chain lagged the rail by 1078 ps at tt, and its f
 
 Cause: 9.9 kOhm of chain into about 155 fF at the tap.
 
-Fix: a MIM across each section, C_top R_top = (C_bot + C_tap) R_bot, with C_bot of 1.2 pF (about 8 C_tap) so that the MIMs' cap-corner shift, which the MOS input does not share, moves the fast ratio by less than 0.5%. The first sizing took C_tap from `preamp_ac` (107 fF) and read a fast ratio of 0.987 at tt, because that bench left vref floating behind 10 kOhm, which hides part of the pair's Cgs. C_top was sized again from the C_tap read back from `rail_step`, which carries the reference filter. The tap now leads or lags by 4 ps at most at every corner.
+Fix: a MIM across each section, C_top R_top = (C_bot + C_tap) R_bot, with C_bot of 1.2 pF (about 8 C_tap) so that the MIMs' cap-corner shift, which the MOS input does not share, moves the fast ratio by less than 0.5%. The first sizing took C_tap from `preamp_ac` (107 fF) and read a fast ratio of 0.987 at tt, because that bench left vref floating behind 10 kOhm, which hides part of the pair's Cgs. C_top was sized again from the C_tap read back from `rail_step`, which carries the reference filter. The tap now leads or lags by 4.7 ps at most at every corner (`rail_step` in the CI sign-off run).
 
 ## Reference disturbed after a deep droop
 
@@ -125,7 +125,7 @@ With about 1 pF of MIM on vref, `recovery` and `recovery_high` decided wrong at 
 
 Cause: when the pair swings from fully switched to balanced, its gate charge on vref moves by 16 to 24 fC (the tail steps through Cgs, the outputs through Cgd). Behind 10 kOhm and 1.1 pF that decays in about 11 ns, much longer than the cycle. The tap is held by its 2.9 pF of compensation and stays close.
 
-Fix: the reference filter (refcap) has 3.6 pF, two MIMs of 30 um a side. With 1.8 pF one corner still failed. Both recovery benches are now right at every corner.
+Fix: the reference filter (refcap) has 3.6 pF, two MIMs of 30 um a side. With 1.8 pF one corner still failed. Both recovery benches are now right at every corner, also on the extracted core in the CI sign-off run.
 
 ## Loop reader on a loop that never reaches unity
 
@@ -156,13 +156,13 @@ The slow loop's margin rose from 59 to 81 degrees at ss, 1.5 V, 0 C with the str
 
 ## Offset with the larger pair and the stretch row
 
-The offset sigma fell from 5.72 mV (10/0.5 pair) to 2.62 mV with the 48/0.5 pair, the compensated divider and the 15 um load halves (`signoff sim signoff/romslice.toml offset`, 40 seeds at tt, 1.5 V, schematic core, no trim DAC). That met the 3 mV stretch. With the stronger fast path (four 2/0.15 controlled-load units a side), the shorter load halves and the trim DAC at code 64, the sign-off run reads 3.65 mV, which meets the design target of 5.0 mV and misses the stretch.
+The offset sigma fell from 5.72 mV (10/0.5 pair) to 2.62 mV with the 48/0.5 pair, the compensated divider and the 15 um load halves (`signoff sim signoff/romslice.toml offset`, 40 seeds at tt, 1.5 V, schematic core, no trim DAC). That met the 3 mV stretch. With the stronger fast path (four 2/0.15 controlled-load units a side), the shorter load halves and the trim DAC at code 64, the CI sign-off run reads 3.65 mV (schematic core, as the specification states the row), which meets the design target of 5.0 mV and misses the stretch.
 
 Cause, not separated by runs: the controlled loads are short PMOS devices chosen for the fast path's poles, and their mismatch goes straight into the differential current. Eight of them now carry 40 uA a side where four carried 20 uA. The lower gain passes more of the StrongARM's offset, and the DAC's unit sinks add their own at code 64. The stretch is left as a printed miss, because the common-mode target needs the stronger fast path, and the trim removes the offset once the search is built.
 
 ## Trim DAC
 
-Met on the way to the trim DAC, each with its fix:
+Met on the way to the trim DAC, each with its fix, from `signoff sim` runs of its bench on the schematic sub-blocks with their wire loads:
 
 | failure | cause | fix |
 |---|---|---|
