@@ -13,6 +13,7 @@ romslice calibrate bench: trim search with the input at -3 mV, then 1 mV either 
 * supplies and bias
 vdd vdda 0 {vdd}
 vvccd vccd 0 {vccd}
+ren vccd en 1k
 iib vdda ibias 20u
 rib vdda ibias 1meg
 cib ibias 0 100f
@@ -36,9 +37,9 @@ rrst rsts rst_n 1k
 vcal cals 0 pwl(0 0 {tedge+(ncal-1)*tclk+1.9n} 0 {tedge+(ncal-1)*tclk+1.95n} {vccd})
 rcal cals cal 1k
 
-xdut vdda 0 vrail vref ibias clk flag flag_n t0 t1 t2 t3 t4 t5 t6 romslice
-cflag flag 0 10f
-cflag_n flag_n 0 10f
+xdut vdda 0 vrail vref ibias clk flag flag_n t0 t1 t2 t3 t4 t5 t6 en romslice
+cflag flag 0 50f
+cflag_n flag_n 0 50f
 
 * trim search in Icarus, its inputs read at half of vccd as an inverter on vccd would read them.
 * The bridge and co-simulation delays are set because they default to 1 ns, which would

@@ -6,7 +6,10 @@ romslice core delay bench: clock edge to droop_n or clear_n at 10 mV, on the cor
 * supply and bias, as the channel feeds the core
 vdda vdda 0 {vdd}
 ibias vdda ibias 20u
-xbias ibias vbn vdda 0 bias
+xbias ibias en vbn vdda 0 bias
+* en high from the logic supply through 1 kOhm
+vvccd vccd 0 {vccd}
+ren vccd en 1k
 .include spice/bias.spice
 
 * clock, 200 Ohm source, 50 ps edges; 30 ns of CMFB settling before the first edge

@@ -36,18 +36,22 @@ vdiff vdiff 0 pwl(0 {-vbig} 2.5n {-vbig} 2.55n {vbig} 5n {vbig} 5.05n {-vbig}
 + 22.5n {-vbig} 22.55n {vsmall} 25n {vsmall} 25.05n {-vsmall} 27.5n {-vsmall} 27.55n {vsmall}
 + 30n {vsmall} 30.05n {-vsmall} 32.5n {-vsmall} 32.55n {vtiny} 35n {vtiny} 35.05n {-vtiny})
 
+* en high from the logic supply through 1 kOhm
+vvccd vccd 0 {vccd}
+ren vccd en 1k
+
 * latch under test
 xlatch clk inp inm droop_n clear_n vdda 0 strongarm
 .include spice/wires/strongarm.spice
-xsr droop_n clear_n flag flag_n vdda 0 srlatch
-cflag flag 0 10f
-cflag_n flag_n 0 10f
+xsr droop_n clear_n en flag flag_n vdda 0 srlatch
+cflag flag 0 50f
+cflag_n flag_n 0 50f
 .nodeset v(flag)=0 v(flag_n)={vdd}
 
 * NAND input switching level, with clear_n held low so that flag_n stays high
 vtrip trip_in 0 0
-xsrtrip trip_in 0 flag_trip flag_trip_n vdda 0 srlatch
-cflag_trip flag_trip 0 10f
+xsrtrip trip_in 0 en flag_trip flag_trip_n vdda 0 srlatch
+cflag_trip flag_trip 0 50f
 
 .control
 set num_threads=1

@@ -18,9 +18,9 @@ vrail vrail 0 {vtrip}
 vclk clks 0 0
 rclk clks clk 200 noisy=0
 
-xdut vdda 0 vrail vref ibias clk flag flag_n t0 t1 t2 t3 t4 t5 t6 romslice
-cflag flag 0 10f
-cflag_n flag_n 0 10f
+xdut vdda 0 vrail vref ibias clk flag flag_n t0 t1 t2 t3 t4 t5 t6 en romslice
+cflag flag 0 50f
+cflag_n flag_n 0 50f
 
 * trim bits from the logic supply through 1 kOhm
 vbit0 bit0 0 0
@@ -37,6 +37,8 @@ rbit3 bit3 t3 1k noisy=0
 rbit4 bit4 t4 1k noisy=0
 rbit5 bit5 t5 1k noisy=0
 rbit6 bit6 t6 1k noisy=0
+ven ven 0 {vccd}
+ren ven en 1k noisy=0
 .csparam logic_high={vccd}
 .csparam nominal_tap={0.55*vtrip}
 

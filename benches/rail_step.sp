@@ -25,11 +25,11 @@ rclk clks clk 200
 .csparam clock_high={vdd}
 
 xdivider vrail vtap 0 divider
-xbias ibias vbn vdda 0 bias
+xbias ibias en vbn vdda 0 bias
 xpreamp vref vtap outp outm outmid vcmc vbp vbn vdda 0 preamp
 xcmfb outp outm outmid vcmc vbp vcmref vbn vdda 0 cmfb
 xtrim outp outm t0 t1 t2 t3 t4 t5 t6 vbn vdda 0 trimdac
-.include benches/parts/code64.inc
+.include benches/parts/inputs.inc
 xlatch clk outp outm droop_n clear_n vdda 0 strongarm
 .include spice/wires/preamp.spice
 .include spice/wires/cmfb.spice

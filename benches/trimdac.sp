@@ -22,7 +22,7 @@ vclk clks 0 0
 rclk clks clk 200
 
 xdivider vrail vtap 0 divider
-xbias ibias vbn vdda 0 bias
+xbias ibias en vbn vdda 0 bias
 xpreamp vref vtap outp outm outmid vcmc vbp vbn vdda 0 preamp
 xcmfb outp outm outmid vcmc vbp vcmref vbn vdda 0 cmfb
 xlatch clk outp outm droop_n clear_n vdda 0 strongarm
@@ -45,6 +45,10 @@ rbit3 bit3 t3 1k
 rbit4 bit4 t4 1k
 rbit5 bit5 t5 1k
 rbit6 bit6 t6 1k
+
+* en high
+ven ven 0 {vccd}
+ren ven en 1k
 
 * meters on the DAC's ground and outputs; the ground carries all of the DAC's current
 vground dacground 0 0

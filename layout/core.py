@@ -437,7 +437,7 @@ class Resistors:
 
 
 def mim(out, device, x0, y0, trunk_x):
-    """capm at (x0, y0), top plate on met4; the bottom plate runs right into the vssa trunk at trunk_x."""
+    """capm at (x0, y0), top plate on met4; the bottom plate runs right into the supply trunk at trunk_x."""
     out.rect(CAPM, x0, y0, x0 + device.w, y0 + device.l)
     out.rect(MET3, x0 - 200, y0 - 200, trunk_x + TRUNK // 2, y0 + device.l + 200)
     out.rect(MET4, x0 + 150, y0 + 150, x0 + device.w - 150, y0 + device.l - 150)
@@ -473,15 +473,18 @@ SEPARATION = 3 * TRUNK_PITCH
 PAIRS = {a: b for a, b in [("outp", "outm"), ("xlatch.drain_p", "xlatch.drain_m"), ("droop_n", "clear_n")] for a, b in [(a, b), (b, a)]}
 
 
-def route(out, tracks, core_x0, core_x1, axis, keepout, reach):
-    """Join each net's tracks with a met3 trunk. reach: {net: [y]} that a trunk must also span."""
+def route(out, tracks, core_x0, core_x1, axis, keepout, reach, plate="vssa"):
+    """Join each net's tracks with a met3 trunk. reach: {net: [y]} that a trunk must also span.
+    plate: the supply whose right trunk takes the MIM's bottom plate."""
     nets = {}
     for track in tracks:
         nets.setdefault(track.net, []).append(track)
     trunks = {}
-    # Supplies run at the core's edges. The right vssa trunk also takes the MIM's bottom plate,
-    # so it keeps PLATE_SPACE from the other trunks and vdda has none on that side.
-    edge = {"vssa": [core_x0 + 300, core_x1 - 300], "vdda": [core_x0 + 300 + TRUNK_PITCH]}
+    # Supplies run at the core's edges. The right trunk of the plate's supply also takes the MIM's
+    # bottom plate, so it keeps PLATE_SPACE from the other trunks and the other supply has none on
+    # that side.
+    other = "vdda" if plate == "vssa" else "vssa"
+    edge = {plate: [core_x0 + 300, core_x1 - 300], other: [core_x0 + 300 + TRUNK_PITCH]}
     taken = []
 
     def apart(net, other):
@@ -578,8 +581,8 @@ def build(devices, rows, capacitor=CAPACITOR, name="core", ports=PORTS):
     # trunks, keeping clear of the MIM's bottom plate
     keepout, reach = [], {}
     if cap:
-        if cap.nets[1] != "vssa":
-            raise SystemExit(f"{capacitor}: the bottom plate is drawn into the vssa trunk, but its net is {cap.nets[1]}")
+        if cap.nets[1] not in ("vssa", "vdda"):
+            raise SystemExit(f"{capacitor}: the bottom plate is drawn into a supply trunk, but its net is {cap.nets[1]}")
         plate_x0 = core_x1 - 300 - TRUNK // 2 - 200 - cap.w
         plate_y0 = tops[widest.name] + 400
         if plate_y0 + cap.l + 200 > y:
@@ -587,7 +590,7 @@ def build(devices, rows, capacitor=CAPACITOR, name="core", ports=PORTS):
         strap_y = plate_y0 + cap.l // 2
         keepout.append((plate_x0 - 200 - PLATE_SPACE, plate_y0 - 200 - PLATE_SPACE, core_x1, plate_y0 + cap.l + 200 + PLATE_SPACE))
         reach = {cap.nets[0]: [strap_y], cap.nets[1]: [plate_y0, plate_y0 + cap.l]}
-    trunks = route(out, tracks, core_x0, core_x1, axis, keepout, reach)
+    trunks = route(out, tracks, core_x0, core_x1, axis, keepout, reach, cap.nets[1] if cap else "vssa")
     check_tracks(tracks)
     for track in tracks:
         if not track.rail:

@@ -1,5 +1,5 @@
 * romslice bias: input diode on ibias, filtered gate line to vbn
-.subckt bias ibias vbn vdda vssa
+.subckt bias ibias en vbn vdda vssa
 
 * input diode, 20 uA; L 1 for matching with the 10x tail, 0.63 uA/um, gm/ID 19
 * (nfet tables, tt, L 1), the tail's density so the tail can run with a low V_dsat

@@ -54,7 +54,7 @@ xiref vbp vcmref vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 
 * A MOS gate here sat near 0.39 V at ss, 1.5 V, 0 C, under its threshold, and gave half its value.
 * A larger capacitor leaves the square-law error of a 50 mV input in place for many
 * cycles after the input returns (77 mV at 4 pF, 33 mV at 0.5 pF, ss, 100 C).
-* On vssa so vbp starts low at power-up and the outputs rise first.
-xicap vbp vssa sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
+* On vdda, the fixed loads' source, so a supply step leaves their V_SG in place.
+xicap vbp vdda sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
 
 .ends cmfb

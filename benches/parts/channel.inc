@@ -22,10 +22,10 @@ vrail vrail 0 pwl(0 {rail_m50} 23.125n {rail_m50} 23.175n {rail_p50} 48.125n {ra
 vclk clks 0 pulse(0 {vdd} 0.5n 50p 50p 1.2n 2.5n)
 rclk clks clk 200
 
-xdut vdda 0 vrail vref ibias clk flag flag_n t0 t1 t2 t3 t4 t5 t6 romslice
-.include benches/parts/code64.inc
-cflag flag 0 10f
-cflag_n flag_n 0 10f
+xdut vdda 0 vrail vref ibias clk flag flag_n t0 t1 t2 t3 t4 t5 t6 en romslice
+.include benches/parts/inputs.inc
+cflag flag 0 50f
+cflag_n flag_n 0 50f
 
 .control
 set num_threads=1
