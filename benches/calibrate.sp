@@ -2,10 +2,11 @@ romslice calibrate bench: trim search with the input at -3 mV, then 1 mV either 
 .include spice/core.spice
 .include spice/romslice.spice
 
-* clock counts: the edge that sees cal high, the search, settling after done, each check
+* clock counts: the edges that release rst_n and raise cal, the search's wake-up count from the
+* release to the edge that starts it, the search, settling after done, each check
 .param tclk=2.5n tedge=0.525n
-.param ncal=6 nsearch=84 nsettle=4 ncheck=10
-.param tlow={tedge+ncal*tclk+nsearch*tclk+nsettle*tclk+0.1n}
+.param nrst=2 ncal=6 nwake=49 nsearch=84 nsettle=4 ncheck=10
+.param tlow={tedge+(nrst+nwake)*tclk+nsearch*tclk+nsettle*tclk+0.1n}
 .param thigh={tlow+ncheck*tclk}
 .param tstop={thigh+(ncheck+1)*tclk}
 .csparam tstop={tstop}
@@ -31,8 +32,9 @@ vrail vrail 0 pwl(0 {rail_cal} {tlow} {rail_cal} {tlow+50p} {rail_low}
 vclk clks 0 pulse(0 {vdd} 0.5n 50p 50p 1.2n 2.5n)
 rclk clks clk 200
 
-* reset released and cal raised while the clock is low, on vccd levels through 1 kOhm
-vrst rsts 0 pwl(0 0 {tedge+2*tclk+1.9n} 0 {tedge+2*tclk+1.95n} {vccd})
+* reset released and cal raised while the clock is low, on vccd levels through 1 kOhm; cal stays
+* high, so the search starts once the wake-up count is over
+vrst rsts 0 pwl(0 0 {tedge+nrst*tclk+1.9n} 0 {tedge+nrst*tclk+1.95n} {vccd})
 rrst rsts rst_n 1k
 vcal cals 0 pwl(0 0 {tedge+(ncal-1)*tclk+1.9n} 0 {tedge+(ncal-1)*tclk+1.95n} {vccd})
 rcal cals cal 1k
@@ -44,9 +46,9 @@ cflag_n flag_n 0 50f
 * trim search in Icarus, its inputs read at half of vccd as an inverter on vccd would read them.
 * The bridge and co-simulation delays are set because they default to 1 ns, which would
 * shift the logic's clock by most of a phase.
-ain [clk rst_n cal flag] [dclk drst_n dcal dflag] logic_in
+ain [clk rst_n en cal flag] [dclk drst_n den dcal dflag] logic_in
 .model logic_in adc_bridge in_low={vccd/2} in_high={vccd/2} rise_delay=10p fall_delay=10p
-asearch [dclk drst_n dcal dflag] [dt6 dt5 dt4 dt3 dt2 dt1 dt0 ddone] trim_search
+asearch [dclk drst_n den dcal dflag] [dt6 dt5 dt4 dt3 dt2 dt1 dt0 ddone] trim_search
 .model trim_search d_cosim simulation="ivlng" sim_args=["trim_search.vvp"] delay=10p
 aout [dt6 dt5 dt4 dt3 dt2 dt1 dt0 ddone] [bit6 bit5 bit4 bit3 bit2 bit1 bit0 done] logic_out
 .model logic_out dac_bridge out_low=0 out_high={vccd} out_undef={vccd/2} t_rise=50p t_fall=50p

@@ -11,14 +11,17 @@ set_timing_derate -late 1.05
 set_input_delay -clock clk -max 1.2 [get_ports flag]
 set_input_delay -clock clk -min 0.2 [get_ports flag]
 
-# cal and rst_n come from registers of the system on the same clock
-set_input_delay -clock clk -max 0.6 [get_ports {cal rst_n}]
-set_input_delay -clock clk -min 0.1 [get_ports {cal rst_n}]
+# cal, en and rst_n come from registers of the system on the same clock
+set_input_delay -clock clk -max 0.6 [get_ports {cal en rst_n}]
+set_input_delay -clock clk -min 0.1 [get_ports {cal en rst_n}]
 
 # rst_n also closes the clock gate, so no flip-flop gets an edge on the clock that releases the
 # reset, and their removal checks are false. Recovery at the next edge and the gate's own hold
 # check stay timed.
 set_false_path -hold -from [get_ports rst_n] -to [all_registers -edge_triggered]
+
+# en clears the wake-up count and closes its gate in the same way
+set_false_path -hold -from [get_ports en] -to [all_registers -edge_triggered]
 
 set_output_delay -clock clk 0.5 [get_ports {trim[*] done}]
 
@@ -27,5 +30,5 @@ set_output_delay -clock clk 0.5 [get_ports {trim[*] done}]
 set_multicycle_path -setup 2 -to [get_ports {trim[*]}]
 set_multicycle_path -hold 1 -to [get_ports {trim[*]}]
 
-set_driving_cell -lib_cell sky130_fd_sc_hd__inv_2 -pin Y [get_ports {cal rst_n flag}]
+set_driving_cell -lib_cell sky130_fd_sc_hd__inv_2 -pin Y [get_ports {cal rst_n en flag}]
 set_load 0.01 [all_outputs]

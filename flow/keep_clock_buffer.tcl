@@ -1,2 +1,2 @@
-# Timing-driven placement removes buffers left by synthesis, the RTL's clock buffer among them.
-set_dont_touch [get_cells sequence_buffer]
+# Timing-driven placement removes buffers left by synthesis, the RTL's clock buffers among them.
+set_dont_touch [get_cells {free_buffer sequence_buffer}]

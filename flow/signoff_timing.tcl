@@ -42,7 +42,7 @@ report_power -digits 8
 set_power_activity -global -activity 0 -duty 0
 set_power_activity -input -activity 0 -duty 0
 set gated {}
-set nets [get_nets -of_objects [get_pins gate/GCLK]]
+set nets [get_nets -of_objects [get_pins {gate/GCLK wake_gate/GCLK}]]
 while { [llength $nets] > 0 } {
   set next {}
   foreach net $nets {

@@ -3,12 +3,16 @@
 // A rising edge of cal loads the code with 1000000 and runs a binary search from the MSB: each bit is
 // set with the lower bits clear, the DAC and preamplifier settle for 4 clocks, and the bit is kept when
 // the synchronised flag was low in at least 4 of the next 8 clocks. After 84 clocks done rises, the code
-// holds, and the search stops its own clock with a kit clock gate until cal changes again.
+// holds, and the search stops its own clock with a kit clock gate until cal changes again. cal is
+// ignored until 48 clocks after en and rst_n are both high, so the channel has woken up, and en
+// falling during a search stops it with done low and the code it held before the search. en, like
+// cal, comes from a register of the system on clk.
 `timescale 1ns / 1ps
 
 module trim_search (
     input wire clk,
     input wire rst_n,
+    input wire en,
     input wire cal,
     input wire flag,
     output wire [6:0] trim,
@@ -17,9 +21,56 @@ module trim_search (
 
     localparam logic [6:0] MIDSCALE = 7'b1000000;
 
+    // free clock buffer
+    // The one sink of clk, placed here so that clock tree synthesis leaves the free clock alone.
+    wire free_clk;
+
+    sky130_fd_sc_hd__clkbuf_4 free_buffer (
+        .A(clk),
+        .X(free_clk)
+    );
+
+    // wake-up count
+    // A 6-bit LFSR counts the clocks after en and rst_n are both high, behind a gate of its own
+    // that closes once ready is set, 48 clocks on. It shifts through one gate where a binary
+    // count missed the period at ss, 1.60 V, -40 C, and its XNOR feedback lets it start from zero.
+    // near marks the last state but one, so ready, which sits on the free clock ahead of the
+    // gated ones because it reaches the search's clock gate, is set through a single gate. en low
+    // or rst_n clears the count at once, so a search sees ready fall before the next edge.
+    localparam logic [5:0] WAKE_NEAR = 6'b010001;    // 46 shifts from zero
+
+    logic [5:0] wake_count;
+    logic near;
+    logic ready;
+    wire awake_n = rst_n & en;
+    wire wake_clk;
+
+    sky130_fd_sc_hd__dlclkp_1 wake_gate (
+        .CLK(free_clk),
+        .GATE(en & ~ready),
+        .GCLK(wake_clk)
+    );
+
+    always_ff @(posedge wake_clk or negedge awake_n)
+        if (!awake_n) begin
+            wake_count <= 6'd0;
+            near <= 1'b0;
+        end else begin
+            wake_count <= {wake_count[4:0], ~(wake_count[5] ^ wake_count[4])};
+            near <= wake_count == WAKE_NEAR;
+        end
+
+    always_ff @(posedge free_clk or negedge awake_n)
+        if (!awake_n) ready <= 1'b0;
+        else ready <= ready | near;
+
+    // cal as the search sees it
+    wire cal_ok = cal & ready;
+
     // clock gate and clock buffer
-    // Only the gate runs on the free clock. It opens while a search is busy and on any edge where
-    // cal differs from its last sampled value, so a rising cal is seen on the very edge it reaches.
+    // Only the two gates and ready run on the free clock. The search's gate opens
+    // while a search is busy and on any edge where cal differs from its last sampled value, so a
+    // rising cal is seen on the very edge it reaches.
     // rst_n closes it, so no flip-flop gets an edge on the clock that releases the reset.
     // The flip-flops behind the enable and done sit straight on the gate's output and the rest
     // behind one buffer, placed here rather than by clock tree synthesis, because the enable must
@@ -35,14 +86,14 @@ module trim_search (
 
     sky130_fd_sc_hd__a2bb2o_1 enable (
         .A1_N(closed_high),
-        .A2_N(~(rst_n & cal)),
-        .B1(rst_n & ~cal),
+        .A2_N(~(rst_n & cal_ok)),
+        .B1(rst_n & ~cal_ok),
         .B2(open_low),
         .X(gate_enable)
     );
 
     sky130_fd_sc_hd__dlclkp_4 gate (
-        .CLK(clk),
+        .CLK(free_clk),
         .GATE(gate_enable),
         .GCLK(search_clk)
     );
@@ -58,13 +109,18 @@ module trim_search (
     // A cal that is already high when rst_n is released counts as a rising edge.
     // ending marks the final bit's last phase. It comes from near_end through one gate only,
     // because near_end sits behind the buffer and its clock arrives later.
+    // fresh marks the clock after a start from idle with the code in use, as opposed to a
+    // restart or a start after an aborted search, and aborting a search that loses ready.
     logic near_end;
     logic ending;
     logic finished;
     logic starting;
+    logic fresh;
+    logic restored;
     wire busy = open_low & ~closed_high;
-    wire start = cal & ~cal_last;
-    wire staying = busy & ~ending;
+    wire start = cal_ok & ~cal_last;
+    wire aborting = busy & ~ready;
+    wire staying = busy & ~ending & ready;
 
     always_ff @(posedge search_clk or negedge rst_n)
         if (!rst_n) begin
@@ -74,13 +130,15 @@ module trim_search (
             ending <= 1'b0;
             finished <= 1'b0;
             starting <= 1'b0;
+            fresh <= 1'b0;
         end else begin
-            cal_last <= cal;
-            open_low <= cal | staying;
-            closed_high <= cal & cal_last & ~staying;
-            ending <= near_end & ~start & ~starting;
-            finished <= ~start & (finished | ending);
+            cal_last <= cal_ok;
+            open_low <= cal_ok | staying;
+            closed_high <= cal_ok & cal_last & ~staying;
+            ending <= near_end & ~start & ~starting & ~aborting;
+            finished <= ~start & ~aborting & (finished | ending);
             starting <= start;
+            fresh <= start & ~busy & ~restored;
         end
 
     // flag synchroniser, phase, vote tally, bit pointer, code
@@ -92,6 +150,7 @@ module trim_search (
     logic verdict;
     logic [6:0] decided;
     logic [6:0] code;
+    logic [6:0] held;
 
     wire low = low_sync[1];
 
@@ -149,7 +208,19 @@ module trim_search (
             end
         end
 
-    assign trim = starting ? MIDSCALE : code | trial | (decided & {7{verdict}});
+    // held keeps the code in use when a search starts from idle, and trim shows it again once a
+    // search is aborted, until the next start. It sits outside the code's own loop, which has no
+    // slack to spare at ss, 1.60 V, -40 C.
+    always_ff @(posedge sequence_clk or negedge rst_n)
+        if (!rst_n) begin
+            held <= MIDSCALE;
+            restored <= 1'b0;
+        end else begin
+            if (fresh) held <= code;
+            restored <= aborting | (restored & ~starting);
+        end
+
+    assign trim = starting ? MIDSCALE : restored ? held : code | trial | (decided & {7{verdict}});
     assign done = finished;
 
 endmodule

@@ -6,6 +6,16 @@ module trim_logic_tb;
     localparam int LANES = 12;
     localparam real PERIOD = 2.5;
     localparam int SEARCH_CLOCKS = 84;
+    // from the edge that launches en to the first edge that can start a search
+    localparam int WAKE_CLOCKS = 49;
+    // en falls this many clocks after a search's start edge
+    function automatic int abort_edge(input int index);
+        case (index)
+            0: abort_edge = 1;
+            1: abort_edge = 30;
+            default: abort_edge = 83;
+        endcase
+    endfunction
     localparam real RATIO = 0.55;
     localparam real VREF = 0.88;
 
@@ -53,6 +63,7 @@ module trim_logic_tb;
     // stimulus
     logic clk = 1'b0;
     logic rst_n;
+    logic en = 1'b1;
     logic cal = 1'b0;
     real vrail;
     real vref = VREF;
@@ -92,6 +103,7 @@ module trim_logic_tb;
         trim_search search (
             .clk(clk),
             .rst_n(rst_n),
+            .en(en),
             .cal(cal),
             .flag(flag),
             .trim(trim),
@@ -112,6 +124,7 @@ module trim_logic_tb;
     // reset test: every input unknown except rst_n
     logic unknown_clk = 1'bx;
     logic unknown_cal = 1'bx;
+    logic unknown_en = 1'bx;
     logic unknown_flag = 1'bx;
     logic reset_test_n = 1'bx;
     wire [6:0] reset_trim;
@@ -120,6 +133,7 @@ module trim_logic_tb;
     trim_search reset_search (
         .clk(unknown_clk),
         .rst_n(reset_test_n),
+        .en(unknown_en),
         .cal(unknown_cal),
         .flag(unknown_flag),
         .trim(reset_trim),
@@ -138,6 +152,7 @@ module trim_logic_tb;
     trim_search pattern_search (
         .clk(clk),
         .rst_n(rst_n),
+        .en(en),
         .cal(pattern_cal),
         .flag(pattern_flag),
         .trim(pattern_trim),
@@ -335,7 +350,7 @@ module trim_logic_tb;
         // state after reset, and idle with the clock gated
         check_reset_state("reset_state");
         #10.3 rst_n = 1'b1;
-        repeat (10) @(posedge clk);
+        repeat (WAKE_CLOCKS) @(posedge clk);
         for (int lane = 0; lane < LANES; lane++)
             if (gated_edges[lane] != 0)
                 fail("idle_gated", $sformatf("lane %0d clocked %0d times", lane, gated_edges[lane]));
@@ -383,6 +398,7 @@ module trim_logic_tb;
         #0.1 check_reset_state("reset_mid_search");
         repeat (3) @(posedge clk);
         #0.9 rst_n = 1'b1;
+        repeat (WAKE_CLOCKS) @(posedge clk);
         search(-3.0);
         check_codes("search_after_reset");
         check_done_timing("search_after_reset_timing");
@@ -392,6 +408,7 @@ module trim_logic_tb;
         #0.1 check_reset_state("reset_when_done");
         repeat (2) @(posedge clk);
         #0.9 rst_n = 1'b1;
+        repeat (WAKE_CLOCKS) @(posedge clk);
 
         // cal again on the edges that begin phases 9 and 10 of the final bit
         for (int early = 2; early <= 3; early++) begin
@@ -425,12 +442,89 @@ module trim_logic_tb;
                                                  gated_edges[lane] - held_edges[lane]));
         for (int lane = 0; lane < LANES; lane++) done_edge[lane] = -1;
         #0.9 rst_n = 1'b1;
-        start_edge = edge_number + 1;
-        repeat (3) @(posedge clk);
+        start_edge = edge_number + WAKE_CLOCKS;
+        while (edge_number < start_edge + 2) @(posedge clk);
         drop_cal();
         wait_done();
         check_codes("cal_through_reset");
         check_done_timing("cal_through_reset_timing");
+
+        // en falling mid-search, on the start edge, in the first bit and in the last: the code in
+        // use before the search comes back, done stays low and the search's clock stops
+        for (int index = 0; index < 3; index++) begin
+            held_codes = codes;
+            set_input(index % 2 ? 3.0 : -3.0);
+            raise_cal();
+            repeat (3) @(posedge clk);
+            drop_cal();
+            while (edge_number < start_edge + abort_edge(index) - 1) @(posedge clk);
+            #0.3 en = 1'b0;
+            repeat (4) @(posedge clk);
+            #0.5;
+            if (codes !== held_codes || finished !== {LANES{1'b0}})
+                fail("en_mid_search", $sformatf("en low %0d clocks after the start: code not restored or done high",
+                                                abort_edge(index)));
+            for (int lane = 0; lane < LANES; lane++) held_edges[lane] = gated_edges[lane];
+            repeat (20) @(posedge clk);
+            if (codes !== held_codes || finished !== {LANES{1'b0}})
+                fail("en_low_hold", "code or done moved while en was low");
+            for (int lane = 0; lane < LANES; lane++)
+                if (gated_edges[lane] != held_edges[lane])
+                    fail("gated_en_low", $sformatf("lane %0d clocked %0d times", lane,
+                                                   gated_edges[lane] - held_edges[lane]));
+            if (index < 2) begin
+                #0.3 en = 1'b1;
+                repeat (WAKE_CLOCKS) @(posedge clk);
+                search(index % 2 ? -3.0 : 3.0);
+                check_codes("search_after_abort");
+            end
+        end
+
+        // cal raised one clock after en: nothing moves until the wake-up count is over, then
+        // the search runs
+        set_input(3.0);
+        @(posedge clk);
+        #0.3 en = 1'b1;
+        start_edge = edge_number + WAKE_CLOCKS;
+        @(posedge clk);
+        cal <= 1'b1;
+        for (int lane = 0; lane < LANES; lane++) done_edge[lane] = -1;
+        do begin
+            @(posedge clk);
+            #0.5;
+        end while (edge_number < start_edge - 1);
+        if (codes !== held_codes || finished !== {LANES{1'b0}})
+            fail("cal_during_wake", "code or done moved before the wake-up count ended");
+        for (int lane = 0; lane < LANES; lane++)
+            if (gated_edges[lane] != held_edges[lane])
+                fail("gated_during_wake", $sformatf("lane %0d clocked %0d times", lane,
+                                                    gated_edges[lane] - held_edges[lane]));
+        repeat (3) @(posedge clk);
+        drop_cal();
+        wait_done();
+        check_codes("cal_after_wake");
+        check_done_timing("cal_after_wake_timing");
+
+        // a cal pulse that ends inside the wake-up count is ignored, and done stays high
+        held_codes = codes;
+        @(posedge clk);
+        #0.3 en = 1'b0;
+        repeat (10) @(posedge clk);
+        #0.3 en = 1'b1;
+        set_input(-3.0);
+        repeat (10) @(posedge clk);
+        for (int lane = 0; lane < LANES; lane++) held_edges[lane] = gated_edges[lane];
+        cal <= 1'b1;
+        repeat (3) @(posedge clk);
+        drop_cal();
+        repeat (WAKE_CLOCKS + 10) @(posedge clk);
+        #0.5;
+        if (codes !== held_codes || finished !== {LANES{1'b1}})
+            fail("cal_pulse_in_wake", "code or done moved");
+        for (int lane = 0; lane < LANES; lane++)
+            if (gated_edges[lane] != held_edges[lane])
+                fail("gated_pulse_in_wake", $sformatf("lane %0d clocked %0d times", lane,
+                                                      gated_edges[lane] - held_edges[lane]));
 
         // keep on exactly 4 low votes of 8, clear on exactly 3
         vote_pattern("four_of_eight", 7'b1111111);
