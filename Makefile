@@ -10,7 +10,7 @@ TEMP ?= 27
 SEEDS ?= 40
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup tables sim mc crossings wires check test signoff gds drc lvs pex datasheet rtl-test flow
+.PHONY: setup tables sim mc crossings targets wires check test signoff gds drc lvs pex datasheet rtl-test flow
 
 setup:
 	bash tools/setup.sh
@@ -32,6 +32,10 @@ wires: pex
 # each block's shortest bench at the corner crossings, outside CI; writes doc/crossings.md
 crossings: gds
 	$(PYTHON) tools/crossings.py
+
+# benches of design targets only, outside sign-off; writes doc/targets.md
+targets: gds
+	$(PYTHON) tools/targets.py
 
 test:
 	$(PYTHON) -m pytest -q tests
