@@ -42,16 +42,19 @@ Seven bits t0 to t6 at vccd levels steer 130 unit sinks of about 0.38 uA (from v
 
 The trim search (`rtl/trim_search.sv`, on vccd) finds the code that puts the channel's switching point on the input that the system holds during calibration. A rising edge of `cal` loads the code with 1000000 and runs a binary search from the most significant bit. Each bit is set with the lower bits clear, and the search waits 4 clocks (two for the DAC and preamplifier to settle, two for the flag's synchroniser) and then counts the flag over the next 8. It keeps the bit when the flag was low in at least 4 of them, that is when the switching point is still at or below the input. Seven bits take 84 clocks (210 ns at 400 MHz), after which `done` rises, the code holds, and the search stops its own clock with a kit clock gate (`sky130_fd_sc_hd__dlclkp_4`) until `cal` changes again. A `cal` edge during a search restarts it, and a `cal` that is already high when `rst_n` is released counts as a rising edge. `rst_n` clears the whole state at once, sets the code to 64 and `done` low.
 
+The search also takes the channel's `en`. It ignores `cal` until 48 clocks after `en` and `rst_n` are both high (49 edges from the edge that launches `en`, 122.5 ns at 400 MHz, longer than the channel's 100 ns wake-up limit), because a search that votes while the tap and the bias are still settling keeps every bit it tries. A `cal` still high at the end of that count starts a search then, and a `cal` pulse that ends inside it is lost. When `en` falls during a search, the search stops at the next edge, `trim` goes back to the code that was in use before the search, and `done` stays low. A 6-bit LFSR behind its own clock gate counts the wake-up, so once it is over only the two gates, their clock buffer and one flip-flop see the free clock.
+
 | port | direction | function |
 |---|---|---|
 | clk | input | channel clock, 400 MHz; the search runs on its rising edges |
 | rst_n | input | asynchronous reset, active low |
+| en | input | 1 runs the channel and the search, 0 powers the channel down and stops a search (from a register of the system) |
 | cal | input | a rising edge starts a search (from a register of the system) |
 | flag | input | the channel's decision, valid 1.2 ns after the edge |
 | trim[6:0] | output | the code, t6 the most significant bit; 64 is no shift |
 | done | output | high from 84 clocks after the start until the next search |
 
-The logic goes through the kit's stock OpenROAD flow on sky130hd (`flow/`, run by `python3 -m romslice.trim_flow`), with a 2.5 ns clock, a 5% derate, the flag's input delay of 1.2 ns and three libraries: ss at 1.60 V and 100 C, ss at 1.60 V and -40 C (the rising arcs are slower cold), and ff at 1.95 V and -40 C. Each library is timed on its own after routing. The trim outputs have two clocks to reach the DAC, because the first vote on a new code is the decision of the edge two clocks later. The clock tree is drawn in the RTL: the free clock reaches only the clock gate, and one buffer behind it drives the sequencer.
+The logic goes through the kit's stock OpenROAD flow on sky130hd (`flow/`, run by `python3 -m romslice.trim_flow`), with a 2.5 ns clock, a 5% derate, the flag's input delay of 1.2 ns and three libraries: ss at 1.60 V and 100 C, ss at 1.60 V and -40 C (the rising arcs are slower cold), and ff at 1.95 V and -40 C. Each library is timed on its own after routing. The trim outputs have two clocks to reach the DAC, because the first vote on a new code is the decision of the edge two clocks later. The clock tree is drawn in the RTL: the free clock reaches one buffer, which drives the search's clock gate, the wake-up count's gate and the flip-flop that holds ready, and one buffer behind the search's gate drives the sequencer. `en`, like `cal`, is a register output of the system on `clk`, with an input delay of 0.1 to 0.6 ns.
 
 ## Calibration
 

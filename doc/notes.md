@@ -209,3 +209,14 @@ Met while taking the search logic through the stock flow at 2.5 ns, each seen in
 | the enable missed setup by 0.6 ns | the flow's clock tree added about 0.9 ns of latency behind the gate | the gate and one buffer placed in the RTL, tree synthesis limited to the free clock's single sink |
 | 0.13 ns of hold at ss, -40 C | the sequencer restarted straight from the cal pin, at the late clock behind the buffer | it restarts one clock after the edge from a flip-flop, in its second phase, so done still comes 84 clocks after cal |
 | 178 uA once done | six clkbuf_8 of the flow's tree on the free clock | only the gate on the free clock |
+
+The search then took en, with a wake-up count of 48 clocks in front of cal and an abort that shows the code held before the search. Each step below is a run of `python3 -m romslice.trim_flow` (timing at the three libraries):
+
+| failure | cause | fix |
+|---|---|---|
+| setup short by 0.65 ns at ss, 1.60 V, -40 C | a 7-bit binary wake-up count rippled through four half adders after a flip-flop with 1.05 ns of clock to output | a 6-bit LFSR that shifts through one gate |
+| setup short by 0.41 ns into the clock gate's enable | a second gate and two synchroniser flip-flops on the free clock made tree synthesis build a tree of three clkbuf_16 (0.87 ns of latency) | en taken like cal, from a register of the system on clk, so it needs no synchroniser; one clock buffer drawn in the RTL is the free clock's single sink |
+| setup short by 0.11 ns into ready | ready sits on the free clock, ahead of the count behind its gate, and compared the whole LFSR state | a flip-flop marks the state before the last, and ready takes it through one gate |
+| setup short by 12 ps and 48 ps into the code and held registers | restoring the code on an abort added a mux to the code's own loop, and then held's load enable passed three gates and a mux2_4 | trim shows held through an output mux after an abort, and held loads from one flip-flop, fresh |
+
+The final run met setup by 0.12 ns (ss, 1.60 V, -40 C) and hold by 0.11 ns (ff, 1.95 V, -40 C) with no violations. The free clock's buffer, the wake-up gate's clock pin and ready toggle on every edge, so the current from vccd once done rose from 35.5 to 90.6 uA in the flow's power report at tt, and 0.85 mA while searching.
