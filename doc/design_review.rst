@@ -24,7 +24,7 @@ First review
      - Minimum-width divider units (0.35 um) give a tap error of 8 to 9 mV sigma, and 2.85 um units add about 110 fF at the tap.
      - breaks offset_sigma
      - Units of 1.41 by 7.5 um (2.0 kOhm at tt). The 3 mV stretch row needs a compensated divider or the later trim.
-     - ``divider`` prints ``tap_error_mv`` over 40 seeds (row ``divider_ratio``) and ``tap_settle_ns`` for a 20 mV step with the preamplifier attached (row ``tap_settle``).
+     - ``divider`` prints ``tap_error_mv`` over 40 seeds (row ``divider_ratio``) and ``tap_settle_ns`` for a 20 mV step with the preamplifier attached (row ``tap_settle``). Both run in ``make targets`` (``doc/targets.md``), outside sign-off.
    * - R3
      - Kickback steps the output common mode by 30 to 50 mV at every rising edge, so a start-up test on the continuous waveform never settles.
      - likely misses startup
@@ -54,12 +54,12 @@ First review
      - At ss, 1.5 V, 0 C the latch regenerates near weak inversion, with a time constant near 150 ps against 40 ps at 100 C.
      - likely misses delay and yield
      - The latch and the SR latch are sized at ss, 1.5 V, 0 C first. The SR input load stays below the latch node capacitance.
-     - ``latch`` prints ``tau_ps`` at ss, 1.5 V and 0, 50 and 100 C (row ``latch_tau``). ``channel`` ``delay_ns`` at ss_1v50_0c.
+     - ``latch`` prints ``tau_ps`` at ss, 1.5 V and 0, 50 and 100 C (row ``latch_tau``, in ``make targets``). ``channel`` ``delay_ns`` at ss_1v50_0c.
    * - R9
      - With current-source loads the gain is 24 to 30 and the outputs swing 240 mV at 10 mV, whose square-law shift of the sensed common mode exceeds the 30 mV row.
      - likely misses output_cm
      - A res_high_po load between outp and outm sets the gain near 6 to 8 and carries no common-mode current.
-     - ``preamp_ac`` prints ``gain``, ``bw_mhz`` and ``cin_ff`` with the latch attached at every corner. ``channel`` ``cm_error_mv``.
+     - ``preamp_ac`` prints ``gain``, ``bw_mhz`` and ``cin_ff`` with the latch attached at every corner, in ``make targets`` (``doc/targets.md``). ``channel`` ``cm_error_mv``.
    * - R10
      - A single load mirrored from vcmc cannot give both the loop gain and the phase margin at ss, 1.5 V, 0 C.
      - breaks cmfb_phase_margin or output_cm
@@ -122,7 +122,7 @@ The first cut was measured against the specification's ranges, and the revised p
      - The common mode 50 ps before the edge misses 30 mV at ss, 1.5 V, 0 C with vtrip 1.75 V (res and cap high) and 1.95 V (low), and grows with every femtofarad on the outputs, because the integrator holds the cycle's average while the kick is lopsided.
      - breaks output_cm
      - The compensated divider and reference filter, the layout's latch trunks kept clear of the CMFB's high-impedance nodes, four controlled-load units against the diode's two (a stronger fast path), and shorter load halves. The steps are in the design notes.
-     - ``channel`` at every corner on the extracted core (row ``output_cm``); ``channel_loaded`` with 10 fF more on each output (stretch row ``output_cm_loaded``, 20 mV). Both crossings are corners.
+     - ``channel`` at every corner on the extracted core (row ``output_cm``); ``channel_loaded`` with 10 fF more on each output (stretch row ``output_cm_loaded``, 20 mV, in ``make targets``). Both crossings are corners.
    * - F3
      - The preamplifier's tail is in triode at both slow corners (71 mV across it against a V_dsat of 134 mV at 0 C) and carries 138 to 143 uA that follow the input common mode.
      - breaks delay and offset margin
