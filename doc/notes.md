@@ -220,3 +220,34 @@ The search then took en, with a wake-up count of 48 clocks in front of cal and a
 | setup short by 12 ps and 48 ps into the code and held registers | restoring the code on an abort added a mux to the code's own loop, and then held's load enable passed three gates and a mux2_4 | trim shows held through an output mux after an abort, and held loads from one flip-flop, fresh |
 
 The final run met setup by 0.12 ns (ss, 1.60 V, -40 C) and hold by 0.11 ns (ff, 1.95 V, -40 C) with no violations. The free clock's buffer, the wake-up gate's clock pin and ready toggle on every edge, so the current from vccd once done rose from 35.5 to 90.6 uA in the flow's power report at tt, and 0.85 mA while searching.
+
+## Output stages on the SR latch
+
+Driven straight from the NAND gates, the flags took 1.26 ns into 50 fF in the latch bench at ss, 1.5 V, 0 C (1.32 ns in the channel), because flag_n can fall only after flag has turned on the hold device in its stack.
+
+Fix: each pin has an inverter driven from the latch's opposite node, so the latch's own load stays fixed. In the channel at ss, 1.5 V, 0 C (`signoff sim ... channel`, extracted core), 4/2 and 6/3 stages on 2 um gates gave 0.86 and 0.82 ns, 8/4 stages on 2 um gates 0.83 ns and 8/4 stages on 3 um gates 0.77 ns. The 3 um gates load droop_n and clear_n more, and the StrongARM time constant rose from 166 to 208 ps at ss, 1.5 V, 0 C (latch bench, a design target that was already missed).
+
+## Metastable latch at the operating point
+
+With the output stages, an SR latch left on its metastable point by the operating point no longer shows mid-rail flags. At ff, 1.95 V, 0 C the channel started with flag at 1.81 V and flag_n at 1.70 V, and the reader failed the first edge. Breaking the symmetry of the latch (a 0.5 to 1 um hold PMOS on one side, a 3.5 um set NMOS) fixed some corners and broke others, and yield at ss, 1.5 V, 0 C stayed metastable.
+
+Fix: the reader judges the first edge without a delay when the run starts with no valid flag level, and reads the rest from the next falling clock edge. The latch bench sets the latch's own nodes at the operating point.
+
+## Power-down clear of the SR latch
+
+With a 1 um clear device, a 0.5 ns droop_n pulse while en was low raised flag to 1.96 V at ff, 1.95 V, 100 C, through the 3 um set PMOS (standalone deck of the SR latch). A 2 um clear holds it at 1.2 mV.
+
+## Supply steps
+
+With the integrator MIM on vssa, a 50 mV vdda step in 1 ns put the sampled common mode 196 mV off at ss, 1.5 V, 0 C, with 4 wrong decisions and 1.25 ns of delay (vdda_step, extracted core, the planted fault's patch). With the MIM on vdda there are no wrong decisions and the delay stays under 0.94 ns at every corner. The common mode sampled just after a downward vdda ramp still reaches 28 to 39 mV against the 30 mV design target, and recovers within about two cycles. That stretch row (`supply_step_cm`) is listed in `signoff/pending`.
+
+## Drawn core: dummies, clock trunk, mirrored trunks, tap ring
+
+A dummy whose two diffusion ends were one net extracted with the whole tail diffusion. The pair's dummies are now devices of the schematic, with the tail strip they share and their gate and outer end on vssa, and a plain dummy lies wholly on the rail. Per net, the junction areas of the extraction now equal the schematic's (xpreamp.tail 77.04 um² in both, against 80.9 um² more on one dummy before), from a one-off comparison of `signoff extract` against the schematic's ad and as.
+
+clk now runs on the StrongARM's centre line, vcmc and sense each have a trunk on both sides of the axis, and a p-tap ring surrounds the input pair and the CMFB row. The systematic offset (mismatch off, tt, 1.5 V, 27 C, bisection to 1.2 uV with `romslice.offset` on the channel) was:
+
+| layout | schematic | extracted | layout share |
+|---|---|---|---|
+| fingered core before these repairs | +0.018 mV | -0.311 mV | -0.33 mV |
+| after | +0.019 mV | +0.073 mV | +0.054 mV |
