@@ -1,4 +1,4 @@
-* NAND SR latch on the StrongARM outputs
+* NAND SR latch on the StrongARM outputs, with an inverter on each pin
 
 .subckt srlatch droop_n clear_n en flag flag_n vdda vssa
 
@@ -7,30 +7,42 @@
 * bottom, its gate capacitance no longer depends on the latch state, which gave about 11 mV of
 * hysteresis at the StrongARM input when it sat at the top.
 
-* set gate, flag = NAND(droop_n, flag_n)
-* W 2 takes flag and its 10 fF load to 90% about 0.25 ns after droop_n passes the switching level at ss 0 C (pfet tables, ss, L 0.15, VGS 1.5 gives 55 uA/um)
-xsetp flag droop_n vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* minimum, it only holds flag high
-xsetholdp flag flag_n vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* W 2 against the 2 um PMOS puts the switching level at 0.68 V at ss 0 C (nfet tables, ss, L 0.15, gm/ID 17 at VGS 0.8)
-xsetn set_stack droop_n vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* W 1 keeps down the load that the stack node adds to flag while flag rises
-xsetholdn flag flag_n set_stack vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* set gate, state = NAND(droop_n, state_n)
+* W 3 gives 165 uA into state, about 20 fF with the output stage's gate, so 90% in about 0.16 ns at ss 0 C (pfet tables, ss, L 0.15, VGS 1.5 gives 55 uA/um)
+xsetp state droop_n vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* minimum, it only holds state high
+xsetholdp state state_n vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* W 3 against the 3 um PMOS keeps the switching level at 0.68 V at ss 0 C, as 2 against 2 did (nfet tables, ss, L 0.15, gm/ID 17 at VGS 0.8)
+xsetn set_stack droop_n vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* W 2 speeds the fall of state, which the opposite output stage waits for (0.81 against 0.83 ns with W 1)
+xsetholdn state state_n set_stack vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* clear gate, flag_n = NAND(clear_n, flag), sized as the set gate
-xclearp flag_n clear_n vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xclearholdp flag_n flag vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xclearn clear_stack clear_n vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xclearholdn flag_n flag clear_stack vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* clear gate, state_n = NAND(clear_n, state), sized as the set gate
+xclearp state_n clear_n vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xclearholdp state_n state vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xclearn clear_stack clear_n vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xclearholdn state_n state clear_stack vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* power-down clear: en low holds flag at 0, and flag_n follows to 1 through the clear gate
+* output stages, each from the opposite node, so flag = state and flag_n = state_n
+* W 8 and 4 drive 51 fF by 90% of the swing in about 0.2 ns at ss 0 C (pfet tables, ss, L 0.15, VGS 1.5 gives 55 uA/um).
+* In the channel at ss, 1.5 V, 0 C, 4/2 and 6/3 stages on 2 um gates gave 0.86 and 0.82 ns, 8/4 on
+* 2 um gates 0.83 ns, and 8/4 on these 3 um gates 0.77 ns.
+xflagp flag state_n vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xflagn flag state_n vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xflagnp flag_n state vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xflagnn flag_n state vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* power-down clear: en low holds state at 0, state_n follows to 1 through the clear gate,
+* so flag is 0 and flag_n 1
 * minimum inverter, en comes from vccd and only sets the clear
 xeninvp en_n en vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xeninvn en_n en vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * W 1 overrides the 0.42 um hold PMOS of the set gate
-xclear flag en_n vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xclear state en_n vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * wire load estimates
+cw_state state vssa 0.5f
+cw_state_n state_n vssa 0.5f
 cw_flag flag vssa 1f
 cw_flag_n flag_n vssa 1f
 
