@@ -14,7 +14,8 @@ xsetp state droop_n vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87
 xsetholdp state state_n vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * W 3 against the 3 um PMOS keeps the switching level at 0.68 V at ss 0 C, as 2 against 2 did (nfet tables, ss, L 0.15, gm/ID 17 at VGS 0.8)
 xsetn set_stack droop_n vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* W 2 speeds the fall of state, which the opposite output stage waits for (0.81 against 0.83 ns with W 1)
+* W 2 speeds the fall of state, which the opposite output stage waits for (channel at ss, 1.5 V, 0 C
+* with 6/3 stages on 2 um gates: 0.81 ns, against 0.83 ns with W 1)
 xsetholdn state state_n set_stack vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * clear gate, state_n = NAND(clear_n, state), sized as the set gate
