@@ -1,4 +1,4 @@
-"""Figures of the channel, yield, start-up and recovery benches, read from their waveforms."""
+"""Figures of the channel, yield, start-up, recovery and supply-step benches, read from their waveforms."""
 
 import argparse
 import os
@@ -7,7 +7,8 @@ import sys
 import numpy as np
 
 from romslice.commonmode import sample_before_edges, sample_times, settle_time
-from romslice.delay import ClockEdgeError, crossings, read_cycles, rising_edges, worst
+from romslice.delay import (ClockEdgeError, Cycle, Reading, crossings, decisions, flag_level,
+                            read_cycles, rising_edges, worst)
 from romslice.rawfile import read_raw
 
 RATIO = 0.55
@@ -54,12 +55,36 @@ def expected_flags(raw, edges):
     return [int(tap < ref) for tap, ref in zip(vtap, vref)]
 
 
+def read_run(t, clk, flag, flag_n, vdd, expected):
+    """read_cycles, for a run whose operating point may leave the SR latch undecided.
+
+    The operating point of a bistable latch can be its metastable point, where the output
+    stages sit anywhere between the rails. The first edge then only resolves it, so that
+    edge is judged but has no delay, and the cycles after it are read from the falling clock
+    edge that follows it.
+    """
+    if flag_level(flag[0], flag_n[0], vdd) is not None:
+        return read_cycles(t, clk, flag, flag_n, vdd, expected)
+    found = decisions(t, clk, flag, flag_n, vdd)
+    first = found[0]
+    # cut where the clock falls after the first edge, well ahead of the next one
+    falls = crossings(t, clk, 0.5 * vdd, rising=False)
+    falls = falls[falls > first.edge]
+    if not first.judged or falls.size == 0:
+        raise BenchError("the run ends before the first decision")
+    keep = t >= falls[0]
+    period = float(np.median(np.diff([decision.edge for decision in found])))
+    rest = read_cycles(t[keep], clk[keep], flag[keep], flag_n[keep], vdd, list(expected)[1:],
+                       period=period)
+    cycle = Cycle(first.edge, expected[0], first.level, first.level == expected[0], None)
+    return Reading([cycle] + rest.cycles, rest.unjudged)
+
+
 def judge(raw):
     t = raw["time"]
     vdd = supply(raw)
     edges = rising_edges(t, raw["clk"], vdd)
-    reading = read_cycles(t, raw["clk"], raw["flag"], raw["flag_n"], vdd,
-                          expected_flags(raw, edges))
+    reading = read_run(t, raw["clk"], raw["flag"], raw["flag_n"], vdd, expected_flags(raw, edges))
     return vdd, reading
 
 
@@ -173,11 +198,49 @@ def recovery(folder, first_cycle):
     return figures, reading
 
 
+def supply_step(folder, first_cycle=8, least_step=0.04):
+    raw = read_raw(os.path.join(folder, WAVES))
+    t = raw["time"]
+    vdda = raw["vdda"]
+    # The deck holds vdda at the corner's supply until the first step, and the clock
+    # source stays there throughout.
+    vdd = float(vdda[0])
+    if not vdd > 0:
+        raise BenchError(f"vdda starts at {vdd} V")
+    if np.max(np.abs(vdda - vdd)) < least_step:
+        raise BenchError(f"vdda never moves {least_step * 1e3:.0f} mV from {vdd} V")
+
+    # Flags are read as a share of the supply at each instant, so a flag that just follows
+    # the step is neither a decision nor a late swing.
+    scale = vdd / vdda
+    reading = read_run(t, raw["clk"], raw["flag"] * scale, raw["flag_n"] * scale, vdd,
+                       expected_flags(raw, rising_edges(t, raw["clk"], vdd)))
+    cycles = reading.cycles
+    if len(cycles) <= first_cycle + 1:
+        raise BenchError(f"only {len(cycles)} judged cycles")
+    judged = cycles[first_cycle:]
+    period = float(np.median(np.diff([cycle.edge for cycle in cycles])))
+
+    times = sample_times(t, raw["clk"], vdd)
+    samples = sample_before_edges(t, raw["clk"], vdd, common_mode(raw))
+    window = times > judged[0].edge - period / 2
+    if not np.any(window):
+        raise BenchError("no common-mode sample after the settling cycles")
+
+    figures = {
+        "wrong": reading.wrong,
+        "delay_ns": worst([cycle.delay for cycle in judged if cycle.right]) * 1e9,
+        "cm_error_mv": float(np.max(np.abs(samples[window]))) * 1e3,
+    }
+    return figures, reading
+
+
 BENCHES = {
     "channel": lambda folder, args: channel(folder),
     "yield": lambda folder, args: yield_bench(folder),
     "startup": lambda folder, args: startup(folder),
     "recovery": lambda folder, args: recovery(folder, args.first_cycle),
+    "vdda_step": lambda folder, args: supply_step(folder, args.first_cycle),
 }
 
 
@@ -185,9 +248,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."))
-    parser.add_argument("--first-cycle", type=int, default=20,
-                        help="recovery: index of the first decision after the return")
+    parser.add_argument("--first-cycle", type=int, default=None,
+                        help="recovery: index of the first decision after the return (20); "
+                             "vdda_step: first cycle of the delay and the common mode (8)")
     args = parser.parse_args(argv)
+    if args.first_cycle is None:
+        args.first_cycle = 8 if args.bench == "vdda_step" else 20
     try:
         check_log(args.folder)
         figures, reading = BENCHES[args.bench](args.folder, args)

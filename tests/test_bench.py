@@ -11,8 +11,10 @@ from romslice.bench import (
     expected_flags,
     judge,
     main,
+    read_run,
     recovery,
     startup,
+    supply_step,
     yield_bench,
 )
 from romslice.commonmode import SettleError
@@ -41,14 +43,17 @@ CHANNEL_STOP = 301 * NS
 YIELD_STOP = 86 * NS
 RECOVERY_STOP = 58.5 * NS
 STARTUP_STOP = 800 * NS
+STEP_STOP = 400 * NS
 
 CHANNEL_SAVED = ["v(clk)", "v(flag)", "v(flag_n)", "v(vrail)", "v(vrefs)", "v(vdda)",
                  "v(xdut.outp)", "v(xdut.outm)", "v(xdut.vcmref)", "i(vdd)", "i(vrail)"]
 DECISION_SAVED = ["v(clk)", "v(flag)", "v(flag_n)", "v(vrail)", "v(vrefs)", "v(vdda)"]
+STEP_SAVED = DECISION_SAVED + ["v(xdut.outp)", "v(xdut.outm)", "v(xdut.vcmref)"]
 STARTUP_SAVED = ["v(clk)", "v(vdda)", "v(xdut.outp)", "v(xdut.outm)", "v(xdut.vcmref)"]
 
 CHANNEL_FIGURES = {"wrong", "delay_ns", "cm_error_mv", "cm_sampled_min_mv", "cm_eval_min_mv",
                    "idd_ma"}
+STEP_FIGURES = {"wrong", "delay_ns", "cm_error_mv"}
 FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
 
 CLEAN_LOG = """\
@@ -341,6 +346,66 @@ def test_expected_values_follow_the_channel_pattern():
     assert reading.unjudged == [pytest.approx(FIRST_EDGE + 120 * PERIOD, abs=PS)]
 
 
+# operating point
+
+
+def undecided_start(run, railed, resolved=0.3 * NS):
+    """Outputs of a run that starts decided at flag 1, put on a metastable start.
+
+    `railed` stays at its final rail from t = 0, and the other output starts at 60% of
+    the supply and reaches its rail `resolved` after the first edge.
+    """
+    t = run["time"]
+    other = "v(flag_n)" if railed == "v(flag)" else "v(flag)"
+    final = run[other][-1] if other == "v(flag_n)" else VDD
+    start = np.interp(t, [0.0, FIRST_EDGE, FIRST_EDGE + resolved], [0.6 * VDD, 0.6 * VDD, final])
+    early = t < FIRST_EDGE + resolved
+    run[other] = np.where(early, start, run[other])
+    return run
+
+
+def channel_run(**options):
+    return bench_run(CHANNEL_STOP, channel_offsets(len(edges_until(CHANNEL_STOP))), **options)
+
+
+def raw_of(run):
+    return {name.removeprefix("v(").removesuffix(")"): vector for name, vector in run.items()}
+
+
+@pytest.mark.parametrize("railed", ["v(flag)", "v(flag_n)"])
+def test_first_edge_resolves_an_undecided_start(railed):
+    run = undecided_start(channel_run(initial=1), railed)
+    vdd, reading = judge(raw_of(run))
+    assert len(reading.cycles) == 120
+    assert reading.wrong == 0
+    assert reading.cycles[0].delay is None
+    assert reading.cycles[20].delay == pytest.approx(DELAY, abs=PS)
+    assert reading.unjudged == [pytest.approx(FIRST_EDGE + 120 * PERIOD, abs=PS)]
+
+
+def test_undecided_start_resolved_wrong_is_counted():
+    # flag low from t = 0 and flag_n from mid-supply to high give a clear at the first edge
+    run = channel_run(levels=channel_levels({0: 0}))
+    run["v(flag_n)"] = np.where(run["time"] < FIRST_EDGE, 0.5 * VDD, run["v(flag_n)"])
+    vdd, reading = judge(raw_of(run))
+    assert [number for number, cycle in enumerate(reading.cycles) if not cycle.right] == [0]
+    assert reading.cycles[0].delay is None
+
+
+def test_decided_start_keeps_the_first_delay():
+    _, reading = judge(raw_of(channel_run()))
+    assert reading.cycles[0].delay == pytest.approx(DELAY, abs=PS)
+
+
+def test_undecided_start_with_one_edge_fails():
+    run = channel_run()
+    keep = run["time"] <= FIRST_EDGE + 0.5 * NS
+    run = {name: vector[keep] for name, vector in run.items()}
+    run["v(flag)"] = np.full(run["time"].size, 0.5 * VDD)
+    with pytest.raises(ValueError):
+        read_run(run["time"], run["v(clk)"], run["v(flag)"], run["v(flag_n)"], VDD, [1])
+
+
 # channel
 
 
@@ -520,6 +585,146 @@ def test_wrong_first_decision_gives_no_delay(tmp_path, vtrip, rail):
     figures, reading = recovery(folder, 20)
     assert reading.cycles[21].right
     assert figures == {"wrong": 1}
+
+
+# supply steps
+
+# the deck's five step starts, each 0.5 ns later in the period than the one before
+STEP_STARTS = [(20.625 + 75.5 * index) * NS for index in range(5)]
+
+
+def step_offsets(count):
+    """Alternating +10 and -10 mV from the first edge, +10 mV first."""
+    return [0.01 if index % 2 == 0 else -0.01 for index in range(count)]
+
+
+def supply_points(depth, starts=STEP_STARTS):
+    points = [(0.0, VDD)]
+    for start in starts:
+        points += [(start, VDD), (start + NS, VDD + depth), (start + 50 * NS, VDD + depth),
+                   (start + 51 * NS, VDD)]
+    return points + [(STEP_STOP + NS, VDD)]
+
+
+def step_run(depth=-0.05, stop=STEP_STOP, **options):
+    """bench_run with vdda stepping, and flags that swing between vssa and vdda."""
+    run = bench_run(stop, step_offsets(len(edges_until(stop))), **options)
+    vdda = np.interp(run["time"], *zip(*supply_points(depth)))
+    run["v(vdda)"] = vdda
+    for name in ("v(flag)", "v(flag_n)"):
+        run[name] = run[name] * vdda / VDD
+    return run
+
+
+def step_folder(tmp_path, name="vdda_step", saved=STEP_SAVED, **options):
+    return write_run(tmp_path / name, step_run(**options), saved)
+
+
+def step_levels(changes):
+    levels = [int(offset < 0) for offset in step_offsets(len(edges_until(STEP_STOP)))]
+    for index, level in changes.items():
+        levels[index] = level
+    return levels
+
+
+def test_clean_supply_step_run(tmp_path):
+    figures, reading = supply_step(step_folder(tmp_path))
+    assert len(reading.cycles) == 159
+    assert [cycle.expected for cycle in reading.cycles[:4]] == [0, 1, 0, 1]
+    assert figures == {"wrong": 0, "delay_ns": pytest.approx(DELAY / NS, abs=PS / NS),
+                       "cm_error_mv": pytest.approx(BASE_ERROR / MV, abs=1e-6)}
+
+
+@pytest.mark.parametrize("depth", [-0.3, 0.3], ids=["down", "up"])
+def test_flags_are_judged_against_the_supply_of_the_moment(tmp_path, depth):
+    # Edge 50 lies inside the second step. Against the nominal 1.8 V, a flag at 1.5 V
+    # never reaches 90%, and one rising to 2.1 V passes 1.62 V 6 ps early.
+    edge = FIRST_EDGE + 50 * PERIOD
+    assert STEP_STARTS[1] + NS < edge < STEP_STARTS[1] + 50 * NS
+    figures, reading = supply_step(step_folder(tmp_path, depth=depth, delays={50: 0.8 * NS}))
+    assert reading.cycles[50].delay == pytest.approx(0.8 * NS, abs=0.5 * PS)
+    assert figures["wrong"] == 0
+    assert figures["delay_ns"] == pytest.approx(0.8, abs=0.5 * PS / NS)
+
+
+@pytest.mark.parametrize("index", [3, 50, 51], ids=["settling", "due-no-flag", "due-flag"])
+def test_wrong_decisions_count_over_the_whole_run(tmp_path, index):
+    levels = step_levels({index: 1 - index % 2})
+    figures, reading = supply_step(step_folder(tmp_path, levels=levels))
+    assert figures["wrong"] == 1
+    assert [number for number, cycle in enumerate(reading.cycles) if not cycle.right] == [index]
+
+
+@pytest.mark.parametrize("first, second", [(0.9, 0.8), (0.8, 0.9)])
+def test_supply_step_delay_is_the_worst_cycle(tmp_path, first, second):
+    figures, _ = supply_step(step_folder(tmp_path, delays={30: first * NS, 131: second * NS}))
+    assert figures["delay_ns"] == pytest.approx(0.9, abs=PS / NS)
+
+
+def test_settling_cycles_give_no_delay_and_no_common_mode(tmp_path):
+    folder = step_folder(tmp_path, delays={2: 1.1 * NS, 45: 0.7 * NS}, samples={4: 0.05})
+    figures, reading = supply_step(folder)
+    assert reading.cycles[2].delay == pytest.approx(1.1 * NS, abs=PS)
+    assert figures["delay_ns"] == pytest.approx(0.7, abs=PS / NS)
+    assert figures["cm_error_mv"] == pytest.approx(BASE_ERROR / MV, abs=1e-6)
+    figures, _ = supply_step(folder, first_cycle=2)
+    assert figures["delay_ns"] == pytest.approx(1.1, abs=PS / NS)
+    assert figures["cm_error_mv"] == pytest.approx(50, abs=1e-6)
+
+
+@pytest.mark.parametrize("first, second", [(27, -22), (-22, 27), (-27, 22), (22, -27)])
+def test_supply_step_cm_is_the_largest_distance(tmp_path, first, second):
+    figures, _ = supply_step(step_folder(tmp_path, samples={40: first * MV, 120: second * MV}))
+    assert figures["cm_error_mv"] == pytest.approx(27, abs=1e-6)
+
+
+def test_supply_step_prints_its_figures(tmp_path, capsys):
+    folder = step_folder(tmp_path, samples={60: -12 * MV}, delays={70: 0.75 * NS})
+    assert main(["vdda_step", str(folder)]) == 0
+    printed = printed_figures(capsys.readouterr().out)
+    assert printed == {"wrong": 0, "delay_ns": pytest.approx(0.75, abs=1e-5),
+                       "cm_error_mv": pytest.approx(12, abs=1e-4)}
+
+
+def test_recovery_keeps_its_first_cycle(tmp_path, capsys):
+    # Without --first-cycle, recovery judges edge 20 and vdda_step starts at edge 8.
+    folder = recovery_folder(tmp_path, VTRIP, 0.7 * VTRIP, delays={20: 0.7 * NS})
+    assert main(["recovery", str(folder)]) == 0
+    assert printed_figures(capsys.readouterr().out)["delay_ns"] == pytest.approx(0.7, abs=1e-5)
+
+
+def broken_step(tmp_path, damage):
+    if damage == "no-step":
+        return step_folder(tmp_path, depth=0.0)
+    if damage == "missing-vector":
+        return step_folder(tmp_path, saved=[name for name in STEP_SAVED
+                                            if name != "v(xdut.vcmref)"])
+    if damage == "no-vdda":
+        return step_folder(tmp_path, saved=[name for name in STEP_SAVED if name != "v(vdda)"])
+    if damage == "short-run":
+        return step_folder(tmp_path, stop=20 * NS)
+    if damage == "no-log":
+        return write_run(tmp_path / "vdda_step", step_run(), STEP_SAVED, log=None)
+    if damage == "truncated-waves":
+        folder = step_folder(tmp_path)
+        content = (folder / "wave.raw").read_bytes()
+        (folder / "wave.raw").write_bytes(content[:-1000])
+        return folder
+    if damage == "nan-flag":
+        run = step_run()
+        run["v(flag)"][np.searchsorted(run["time"], 200 * NS)] = np.nan
+        return write_run(tmp_path / "vdda_step", run, STEP_SAVED)
+    raise AssertionError(damage)
+
+
+@pytest.mark.parametrize("damage", ["no-step", "missing-vector", "no-vdda", "short-run",
+                                    "no-log", "truncated-waves", "nan-flag"])
+def test_failed_supply_step_prints_no_figure(tmp_path, capsys, damage):
+    folder = broken_step(tmp_path, damage)
+    assert main(["vdda_step", str(folder)]) == 1
+    captured = capsys.readouterr()
+    assert figure_lines(captured.out) == []
+    assert captured.err.startswith("vdda_step: ")
 
 
 # command line
