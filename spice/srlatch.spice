@@ -38,8 +38,8 @@ xflagnn flag_n state vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.1
 * minimum inverter, en comes from vccd and only sets the clear
 xeninvp en_n en vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xeninvn en_n en vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* W 1 overrides the 0.42 um hold PMOS of the set gate
-xclear state en_n vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* W 2 holds state low even against a full droop_n pulse through the 3 um set PMOS (ff, 1.95 V, 100 C)
+xclear state en_n vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * wire load estimates
 cw_state state vssa 0.5f
