@@ -9,7 +9,8 @@
 
 * set gate, state = NAND(droop_n, state_n)
 * The 3 um gates load droop_n and clear_n more than 2 um ones did: the StrongARM time constant
-* went from 166 to 208 ps at ss, 1.5 V, 0 C, while the channel delay there fell from 0.81 to 0.77 ns.
+* went from 166 to 208 ps at ss, 1.5 V, 0 C (latch bench), while the channel delay there fell from
+* 0.81 ns (2 um gates, 6/3 stages) to 0.77 ns.
 * W 3 gives 165 uA into state, about 20 fF with the output stage's gate, so 90% in about 0.16 ns at ss 0 C (pfet tables, ss, L 0.15, VGS 1.5 gives 55 uA/um)
 xsetp state droop_n vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * minimum, it only holds state high
