@@ -1,0 +1,25 @@
+romslice supply-step bench, all five clock positions: vdda steps 50 mV toward mid-range and back during the alternating +-10 mV run
+.include benches/parts/vdda_step.inc
+
+* supply steps at five positions, 0.1, 0.6, 1.1, 1.6 and 2.1 ns after a rising edge (the last one
+* runs through the next edge), 75.5 ns apart after 8 settling clocks
+.param first_step=20.625n step_pitch=75n phase_shift=0.5n
+.param step1={first_step}
+.param step2={step1+step_pitch+phase_shift}
+.param step3={step2+step_pitch+phase_shift}
+.param step4={step3+step_pitch+phase_shift}
+.param step5={step4+step_pitch+phase_shift}
+vdd vdda 0 pwl(0 {vdd}
++ {step1} {vdd} {step1+ramp} {vdd+vstep} {step1+hold} {vdd+vstep} {step1+hold+ramp} {vdd}
++ {step2} {vdd} {step2+ramp} {vdd+vstep} {step2+hold} {vdd+vstep} {step2+hold+ramp} {vdd}
++ {step3} {vdd} {step3+ramp} {vdd+vstep} {step3+hold} {vdd+vstep} {step3+hold+ramp} {vdd}
++ {step4} {vdd} {step4+ramp} {vdd+vstep} {step4+hold} {vdd+vstep} {step4+hold+ramp} {vdd}
++ {step5} {vdd} {step5+ramp} {vdd+vstep} {step5+hold} {vdd+vstep} {step5+hold+ramp} {vdd})
+
+.control
+set num_threads=1
+save v(clk) v(flag) v(flag_n) v(vrail) v(vrefs) v(vdda) v(xdut.outp) v(xdut.outm) v(xdut.vcmref)
+tran 20p 400n
+write wave.raw v(clk) v(flag) v(flag_n) v(vrail) v(vrefs) v(vdda) v(xdut.outp) v(xdut.outm) v(xdut.vcmref)
+.endc
+.end
