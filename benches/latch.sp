@@ -46,12 +46,13 @@ xlatch clk inp inm droop_n clear_n vdda 0 strongarm
 xsr droop_n clear_n en flag flag_n vdda 0 srlatch
 cflag flag 0 50f
 cflag_n flag_n 0 50f
-.nodeset v(flag)=0 v(flag_n)={vdd}
+.nodeset v(xsr.state)=0 v(xsr.state_n)={vdd}
 
-* NAND input switching level, with clear_n held low so that flag_n stays high
+* NAND input switching level, with clear_n held low so that flag stays low and flag_n follows droop_n
 vtrip trip_in 0 0
 xsrtrip trip_in 0 en flag_trip flag_trip_n vdda 0 srlatch
 cflag_trip flag_trip 0 50f
+cflag_trip_n flag_trip_n 0 50f
 
 .control
 set num_threads=1
@@ -244,7 +245,7 @@ set tranbad = $&bad
 
 dc vtrip 0 $&vdd 1m
 let trip_v = -1e9
-meas dc trip_v when v(flag_trip)=vhalf fall=1 > /dev/null
+meas dc trip_v when v(flag_trip_n)=vhalf rise=1 > /dev/null
 if trip_v lt -1e8
   echo "missing: NAND switching level"
   quit 1
