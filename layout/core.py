@@ -44,6 +44,7 @@ class Device:
     nets: list
     w: int
     l: int
+    params: dict = field(default_factory=dict)
 
 
 def read_spice(files):
@@ -81,7 +82,7 @@ def flatten(subckts, top="core"):
             if model in subckts:
                 walk(model, prefix + name + ".", dict(zip(subckts[model]["ports"], nets)))
             else:
-                devices[prefix + name] = Device(prefix + name, model, nets, nm(float(params["w"])), nm(float(params["l"])))
+                devices[prefix + name] = Device(prefix + name, model, nets, nm(float(params["w"])), nm(float(params["l"])), params)
 
     walk(top, "", {port: port for port in subckts[top]["ports"]})
     return devices
@@ -133,6 +134,11 @@ class Gate:
     x: int = 0
     dummy: bool = False
     flip: bool = False      # drain on the left where the neighbours leave the choice
+    group: str = ""         # neighbouring fingers of one group share a poly bar
+    strips: tuple = ()
+
+    def __post_init__(self):
+        self.group = self.group or self.device.name.rstrip("0123456789")
 
 
 @dataclass
@@ -155,31 +161,51 @@ class Track:
     rail: bool = False
 
 
+def fingers(name, count):
+    return [f"{name}{index}" for index in range(1, count + 1)]
+
+
 def expand(entries, devices, wmax):
-    """The row's gates in order. An entry is an instance, (instance, fingers) or (instance, fingers, "flip"),
-    ("centroid", a, b), "dummy" or "|" (a break in the diffusion)."""
+    """The row's gates in order, one for each instance. An entry is an instance, (instance, "flip"),
+    a list of instances drawn side by side under one poly bar, ("centroid", list a, list b),
+    "dummy" or "|" (a break in the diffusion)."""
+
+    def device(name):
+        if name not in devices:
+            raise SystemExit(f"{name} is placed but is not in the schematic")
+        found = devices[name]
+        if found.w > wmax:
+            raise SystemExit(f"{name}: a finger of {found.w / 1000} um does not fit a row of {wmax / 1000} um")
+        return found
+
     gates = []
     for entry in entries:
         if entry in ("dummy", "|"):
             gates.append(entry)
-            continue
-        if isinstance(entry, tuple) and entry[0] == "centroid":
-            first, second = devices[entry[1]], devices[entry[2]]
-            # abba baab: both devices also span the same number of units, so their drain tracks match
-            units = max(1, round(max(first.w, second.w) / (4 * wmax)))
+        elif isinstance(entry, tuple) and entry[0] == "centroid":
+            first, second = list(entry[1]), list(entry[2])
+            if len(first) != len(second) or len(first) % 4:
+                raise SystemExit(f"centroid of {first[0]} and {second[0]}: two lists of 4, 8, 12 ... fingers")
+            # abba baab, two fingers a letter: both devices also span the same number of units,
+            # so their drain tracks match
+            units = len(first) // 4
             pattern = "abbabaab" * (units // 2) + "abba" * (units % 2)
-            per = {d.name: snap(d.w / len(pattern)) for d in (first, second)}
+            groups = {"a": (first, first[0].rstrip("0123456789")), "b": (second, second[0].rstrip("0123456789"))}
             for letter in pattern:
-                device = first if letter == "a" else second
-                gates += [Gate(device, per[device.name], device.l, device.nets[1])] * 2
-            continue
-        name, fingers, *flip = entry if isinstance(entry, tuple) else (entry, 0)
-        if name not in devices:
-            raise SystemExit(f"{name} is placed but is not in the schematic")
-        device = devices[name]
-        fingers = fingers or math.ceil(device.w / wmax - 1e-9)
-        gates += [Gate(device, snap(device.w / fingers), device.l, device.nets[1], flip=bool(flip)) for _ in range(fingers)]
-    return [g if isinstance(g, str) else Gate(g.device, g.w, g.l, g.net, flip=g.flip) for g in gates]
+                names, group = groups[letter]
+                for _ in range(2):
+                    finger = device(names.pop(0))
+                    gates.append(Gate(finger, finger.w, finger.l, finger.nets[1], group=group))
+        elif isinstance(entry, list):
+            group = entry[0].rstrip("0123456789")
+            for name in entry:
+                finger = device(name)
+                gates.append(Gate(finger, finger.w, finger.l, finger.nets[1], group=group))
+        else:
+            name, *flip = entry if isinstance(entry, tuple) else (entry,)
+            finger = device(name)
+            gates.append(Gate(finger, finger.w, finger.l, finger.nets[1], flip=bool(flip), group=name))
+    return gates
 
 
 def orient(gates):
@@ -250,6 +276,7 @@ class Row:
             gate.x = x
             x += gate.l
             strips.append(Strip(gate.right, x, x + INNER, gate.w))
+            gate.strips = (strips[-2], strips[-1])
             placed.append(gate)
             island = gate.w
         strips[-1].outer = 1
@@ -262,7 +289,7 @@ class Row:
         groups = []
         for gate in placed:
             last = groups[-1][-1] if groups else None
-            if last and last.device is gate.device and last.dummy == gate.dummy and gate.x - last.x - last.l <= INNER:
+            if last and last.group == gate.group and last.dummy == gate.dummy and gate.x - last.x - last.l <= INNER:
                 groups[-1].append(gate)
             else:
                 groups.append([gate])
@@ -449,17 +476,18 @@ def mim(out, device, x0, y0, trunk_x):
 # placement
 
 ROWS = [
-    Row("mirror", "n", 16, ["dummy", "xpreamp.xtail", "xcmfb.xtfeed", "dummy"]),
-    Row("pair", "n", 6, ["xcmfb.xtrack1", "|", "dummy", ("centroid", "xpreamp.xinp", "xpreamp.xinm"), "dummy", "|", ("xcmfb.xtrack2", 1, "flip")],
+    Row("mirror", "n", 16, ["dummy", fingers("xpreamp.xtail", 20), fingers("xcmfb.xtfeed", 2), "dummy"]),
+    Row("pair", "n", 6, ["xcmfb.xtrack1", "|", "dummy", ("centroid", fingers("xpreamp.xinp", 8), fingers("xpreamp.xinm", 8)), "dummy", "|",
+                         ("xcmfb.xtrack2", "flip")],
         below=["vcmref", None, None, "outm", "xpreamp.tail", "outp"], above=["vcmref", None, "inp", "xpreamp.tail", "inm"]),
     Resistors("load", ["xpreamp.xrdiffp", "xpreamp.xrdiffm"]),
-    Row("cmfb", "n", 6, ["xcmfb.xiref", "xcmfb.xmidp", "xcmfb.xmidm", "xcmfb.xsensep", "xcmfb.xsensem", "xcmfb.xrefp", "xcmfb.xrefm",
-                         "xcmfb.xsink"]),
-    Row("loads", "p", 2, ["xpreamp.xfixp", "xpreamp.xctlp1", "xpreamp.xctlp2", "xpreamp.xctlp3", "xpreamp.xctlp4", "xcmfb.xsdiode1", "xcmfb.xsdiode2",
-                          "xcmfb.xldiode1", "xcmfb.xldiode2", "xcmfb.xscopy1", "xcmfb.xscopy2", "xpreamp.xctlm1", "xpreamp.xctlm2", "xpreamp.xctlm3", "xpreamp.xctlm4", "xpreamp.xfixm"]),
-    Row("latchn", "n", 4, ["xlatch.xlatchnp", "xlatch.xinp", ("xlatch.xtail", 2), "xlatch.xinm", "xlatch.xlatchnm"]),
+    Row("cmfb", "n", 8, ["xcmfb.xiref", "xcmfb.xmidp", "xcmfb.xmidm", "xcmfb.xsensep", "xcmfb.xsensem", "xcmfb.xrefp", "xcmfb.xrefm",
+                         fingers("xcmfb.xsink", 4)]),
+    Row("loads", "p", 2, [fingers("xpreamp.xfixp", 8), *fingers("xpreamp.xctlp", 4), *fingers("xcmfb.xsdiode", 2),
+                          *fingers("xcmfb.xldiode", 2), *fingers("xcmfb.xscopy", 2), *fingers("xpreamp.xctlm", 4), fingers("xpreamp.xfixm", 8)]),
+    Row("latchn", "n", 4, ["xlatch.xlatchnp", "xlatch.xinp", fingers("xlatch.xtail", 2), "xlatch.xinm", "xlatch.xlatchnm"]),
     Row("latchp", "p", 4, ["xlatch.xresetdp", "xlatch.xresetp", "xlatch.xlatchpp", "xlatch.xlatchpm", "xlatch.xresetm", "xlatch.xresetdm"]),
-    Row("cmfbp", "p", 2, ["xcmfb.xtdiode", "xcmfb.xtcopy", "xcmfb.xmdiode1", "xcmfb.xmdiode2", "xcmfb.xicopy"]),
+    Row("cmfbp", "p", 4, [fingers("xcmfb.xtdiode", 5), fingers("xcmfb.xtcopy", 5), fingers("xcmfb.xmdiode", 8), fingers("xcmfb.xicopy", 4)]),
 ]
 CAPACITOR = "xcmfb.xicap"
 # trunks at the axis, in pitches to either side; a pair shares a track slot where the sides keep clear
@@ -619,15 +647,65 @@ def placed(rows, devices):
     return names
 
 
+def junctions(rows, devices):
+    """Drain and source area and perimeter of every placed finger as drawn, in um and um^2. A strip
+    between two gates is shared half and half, an end strip belongs to its gate, and the perimeter
+    takes in the gate edge, as Magic extracts it."""
+    shares = {}
+    for row in rows:
+        if not isinstance(row, Row):
+            continue
+        row.build(devices)
+        for gate in row.gates:
+            for strip in gate.strips:
+                shares[id(strip)] = shares.get(id(strip), 0) + 1
+    drawn = {}
+    for row in rows:
+        if not isinstance(row, Row):
+            continue
+        for gate in row.gates:
+            if gate.dummy:
+                continue
+            sides = {}
+            for strip in gate.strips:
+                length, width, count = (strip.x1 - strip.x0) / 1000, strip.w / 1000, shares[id(strip)]
+                sides[strip.net] = (length * width / count, 2 * (length + width) / count)
+            drain, source = gate.device.nets[0], gate.device.nets[2]
+            (ad, pd), (as_, ps) = sides[drain], sides[source]
+            drawn[gate.device.name] = {"ad": ad, "as": as_, "pd": pd, "ps": ps}
+    return drawn
+
+
+def check_junctions(drawn, devices, tolerance=0.01):
+    """Lines for the fingers whose schematic junctions differ from the drawn ones by more than tolerance."""
+    faults = []
+    for name, values in sorted(drawn.items()):
+        params = devices[name].params
+        for key, value in values.items():
+            written = float(params.get(key, "nan"))
+            if not abs(written - value) <= tolerance * value:
+                faults.append(f"{name}: {key} written {params.get(key)}, drawn {value:.4g}")
+    return faults
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--out", default="build/gds/core.gds")
     parser.add_argument("--spice", default="spice", help="folder of the block files")
+    parser.add_argument("--junctions", action="store_true", help="print each finger's drawn ad, as, pd and ps, and stop")
     args = parser.parse_args()
     devices = flatten(read_spice([str(Path(args.spice) / Path(file).name) for file in SPICE]))
     missing = sorted(set(devices) - placed(ROWS, devices) - {CAPACITOR})
     if missing:
         raise SystemExit(f"not placed: {', '.join(missing)}")
+    drawn = junctions(ROWS, devices)
+    if args.junctions:
+        for name, values in sorted(drawn.items()):
+            print(name, " ".join(f"{key}={value:.4g}" for key, value in values.items()))
+        return
+    faults = check_junctions(drawn, devices)
+    if faults:
+        raise SystemExit("junctions not as drawn:\n" + "\n".join(faults))
     out, box = build(devices, ROWS)
     library = gdstk.Library("romslice", unit=1e-6, precision=1e-9)
     library.add(out.cell)
