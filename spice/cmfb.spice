@@ -21,6 +21,8 @@ xtcopy5 vcmref tfeed vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.65 as=0.36
 * tracking diodes, I_T/2 each, same L as the input pair and placed in its row
 * W/L 0.84 puts them near 0.3 V overdrive, so vcmref leaves the latch pair about
 * 0.2 V of overdrive at every corner (nfet tables, L 0.5, gm/ID 5)
+* Kept at 0.42/0.5: their mismatch moves vcmref, the target that the outputs follow, by
+* about 11 mV of sigma; a wider diode at the same I_T would lower vcmref with it.
 xtrack1 vcmref vcmref vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1365 as=0.1365 pd=1.49 ps=1.49
 xtrack2 vcmref vcmref vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1365 as=0.1365 pd=1.49 ps=1.49
 
@@ -53,12 +55,26 @@ xldiode1 vcmc vcmc vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.36 as=0.36 
 xldiode2 vcmc vcmc vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.36 as=0.36 pd=2.36 ps=2.36
 
 * slow path, integrates the linear common mode at outmid against vcmref on vbp
-* The midpoint pair and its diode copy the sense branch, so at balance the copy and the
-* reference device carry one unit each and every compared pair sees its partner's drain
-* voltage. Sensing the midpoint keeps the integrator right when one output is cut off
-* after a deep droop, where the square-law pair reads the common mode far too high.
-xmidp msense outmid vssa vssa sky130_fd_pr__nfet_01v8 w=0.7 l=1 ad=0.126 as=0.126 pd=1.06 ps=1.06
+* At balance the copy carries half the midpoint pair's current into the reference device,
+* and every compared pair sees its partner's drain voltage. Sensing the midpoint keeps the
+* integrator right when one output is cut off after a deep droop, where the square-law
+* pair reads the common mode far too high.
+* These devices set the static common mode under mismatch, and they load outmid and vbp
+* only, so they are sized for area. At 0.42/0.5 they gave 28 mV of sigma over 20 samples.
+* midpoint pair and reference, 0.7/1: threshold sigma 6 mV against 16 mV at 0.42/0.5.
+* L 1 lowers the threshold by 40 mV at vcmref (nfet tables, ss, L 1 against L 0.5), so
+* V_dsat rises to about 0.28 V and the reference keeps 64 mV over vbp at ss, 1.5 V, 0 C;
+* L 2 would not fit. W 0.7 holds the reference near 9 uA, which sets the slow loop's gain.
+* The reference is 0.75 wide, 7% more current than a side of the pair, so the integrator
+* holds outmid 11 to 21 mV above vcmref at DC (clock low, five corners). This centres the
+* common mode sampled before the edge, which the latch's kick leaves 15 mV low on average
+* at tt; with equal widths the samples sat at -22 to -7 mV and mismatch took them past 30 mV.
+xmidp msense outmid vssa vssa sky130_fd_pr__nfet_01v8 w=0.7 l=1 ad=0.126 as=0.2275 pd=1.06 ps=2.05
 xmidm msense outmid vssa vssa sky130_fd_pr__nfet_01v8 w=0.7 l=1 ad=0.126 as=0.2275 pd=1.06 ps=2.05
+* midpoint diode and copy, 8 and 4 fingers of 4/0.5: L 0.5 halves the current mismatch
+* of L 0.25 at one current, and 0.6 uA/um (gm/ID near 14, pfet tables, ss, L 0.5) keeps
+* V_SG near 1.1 V, so msense leaves the midpoint pair 110 mV at ss, 1.5 V, 0 C.
+* Larger devices pull the msense pole towards the slow loop's crossing (margin 63.6 deg).
 xmdiode1 msense msense vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=0.72 as=1.3 pd=4.36 ps=8.65
 xmdiode2 msense msense vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=0.72 as=0.72 pd=4.36 ps=4.36
 xmdiode3 msense msense vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=0.72 as=0.72 pd=4.36 ps=4.36
@@ -71,7 +87,7 @@ xicopy1 vbp msense vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=0.72 as=0.72 p
 xicopy2 vbp msense vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=0.72 as=0.72 pd=4.36 ps=4.36
 xicopy3 vbp msense vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=0.72 as=0.72 pd=4.36 ps=4.36
 xicopy4 vbp msense vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=0.72 as=1.3 pd=4.36 ps=8.65
-xiref vbp vcmref vssa vssa sky130_fd_pr__nfet_01v8 w=0.7 l=1 ad=0.2275 as=0.126 pd=2.05 ps=1.06
+xiref vbp vcmref vssa vssa sky130_fd_pr__nfet_01v8 w=0.75 l=1 ad=0.2438 as=0.2438 pd=2.15 ps=2.15
 
 * integrating capacitor, 0.3 pF of MIM; puts the slow path's zero near 150 MHz (estimate)
 * A MOS gate here sat near 0.39 V at ss, 1.5 V, 0 C, under its threshold, and gave half its value.

@@ -4,6 +4,8 @@
 
 * tail switch
 * W 4 holds the tail near 50 mV at 250 uA, so the pair keeps its full drive (nfet tables, ss, L 0.15, VGS 1.5 gives 250 uA/um)
+* Two fingers of 2, one each side of the clock's centre line. At 2 um they sit in the kit's
+* 1 to 3 um bin, with a threshold 28 mV above a single 4 um device; the drawn core has them so.
 xtail1 tail clk vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.65 as=0.36 pd=4.65 ps=2.36
 xtail2 tail clk vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.65 as=0.36 pd=4.65 ps=2.36
 
