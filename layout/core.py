@@ -1,7 +1,6 @@
 """Draws the romslice core (preamp, cmfb and strongarm) from the spice files into one GDS cell."""
 
 import argparse
-import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
