@@ -63,7 +63,7 @@ xldiode2 vcmc vcmc vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.36 as=0.36 
 * only, so they are sized for area. At 0.42/0.5 they gave 28 mV of sigma over 20 samples.
 * midpoint pair and reference, 0.7/1: threshold sigma 6 mV against 16 mV at 0.42/0.5.
 * L 1 lowers the threshold by 40 mV at vcmref (nfet tables, ss, L 1 against L 0.5), so
-* V_dsat rises to about 0.28 V and the reference keeps 64 mV over vbp at ss, 1.5 V, 0 C;
+* V_dsat rises to about 0.28 V and the reference keeps 58 to 66 mV over vbp at ss, 1.5 V, 0 C;
 * L 2 would not fit. W 0.7 holds the reference near 9 uA, which sets the slow loop's gain.
 * The reference is 0.75 wide, 7% more current than a side of the pair, so the integrator
 * holds outmid 11 to 21 mV above vcmref at DC (clock low, five corners). This centres the
@@ -73,8 +73,8 @@ xmidp msense outmid vssa vssa sky130_fd_pr__nfet_01v8 w=0.7 l=1 ad=0.126 as=0.22
 xmidm msense outmid vssa vssa sky130_fd_pr__nfet_01v8 w=0.7 l=1 ad=0.126 as=0.2275 pd=1.06 ps=2.05
 * midpoint diode and copy, 8 and 4 fingers of 4/0.5: L 0.5 halves the current mismatch
 * of L 0.25 at one current, and 0.6 uA/um (gm/ID near 14, pfet tables, ss, L 0.5) keeps
-* V_SG near 1.1 V, so msense leaves the midpoint pair 110 mV at ss, 1.5 V, 0 C.
-* Larger devices pull the msense pole towards the slow loop's crossing (margin 63.6 deg).
+* V_SG near 1.1 V, so msense leaves the midpoint pair 120 mV at ss, 1.5 V, 0 C.
+* Larger devices pull the msense pole towards the slow loop's crossing (margin 62.5 deg).
 xmdiode1 msense msense vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=0.72 as=1.3 pd=4.36 ps=8.65
 xmdiode2 msense msense vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=0.72 as=0.72 pd=4.36 ps=4.36
 xmdiode3 msense msense vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=0.72 as=0.72 pd=4.36 ps=4.36
