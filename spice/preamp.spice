@@ -3,7 +3,7 @@
 
 * tail, 200 uA from the 20 uA diode (10x, same L 1), 0.63 uA/um, gm/ID 19 (nfet tables, tt, L 1)
 * W 320 keeps V_dsat near 70 mV, so the tail stays 60 mV out of triode at 0.88 V input, ss, 0 C
-* 20 fingers of 16, the finger of the vbn mirrors and the bias diode
+* 20 fingers of 16, as the tracking feed; the bias diode belongs in the same finger
 xtail1 tail vbn vssa vssa sky130_fd_pr__nfet_01v8 w=16 l=1 ad=2.88 as=2.88 pd=16.36 ps=16.36
 xtail2 tail vbn vssa vssa sky130_fd_pr__nfet_01v8 w=16 l=1 ad=2.88 as=2.88 pd=16.36 ps=16.36
 xtail3 tail vbn vssa vssa sky130_fd_pr__nfet_01v8 w=16 l=1 ad=2.88 as=2.88 pd=16.36 ps=16.36
@@ -49,8 +49,9 @@ xinm8 outp inm tail vssa sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.08 as=1.08 pd=6.
 
 * fixed loads, gates on the slow-path integrator in cmfb
 * The integrator sets their current (83 uA at tt, 95 uA at ss, 1.5 V, 0 C); the size sets vbp.
-* 8 fingers of 2/0.25 (16 um) fit the loads row and lift vbp 6 mV above 15 um, which the slow
-* path's reference device needs at ss, 1.5 V, 0 C. Fingers of 2 um sit in the kit's 1 to 3 um bin.
+* 8 fingers of 2/0.25 (16 um) fit the loads row, in the kit's 1 to 3 um bin. At ss, 1.5 V, 0 C
+* they hold vbp 31 mV above one 15 um device and 6 mV above 8 fingers of 1.875, and the
+* slow path's reference device needs that headroom.
 xfixp1 outp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.36 as=0.65 pd=2.36 ps=4.65
 xfixp2 outp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.36 as=0.36 pd=2.36 ps=2.36
 xfixp3 outp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.36 as=0.36 pd=2.36 ps=2.36
