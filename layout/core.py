@@ -29,6 +29,8 @@ TRACK, TRACK_PITCH = 320, 460
 RAIL = 500
 TRUNK, TRUNK_PITCH = 400, 800
 PLATE_SPACE = 1200     # capm.2b: the MIM bottom plate to any other met3
+RING_GAP = 800         # diffusion to the centre of a ring's tap column
+TOP_TAP = 1100         # a ring's own top strip, clear of the n-well of the row above
 
 
 def nm(value):
@@ -208,8 +210,11 @@ def expand(entries, devices, wmax):
     return gates
 
 
-def orient(gates):
-    """Give each gate its left and right nets so that neighbours share diffusion where they can."""
+def orient(gates, rail_net):
+    """Give each gate its left and right nets so that neighbours share diffusion where they can. A
+    plain dummy is wholly on the rail, so it shares diffusion only with a neighbour's rail strip; a
+    dummy that must share a live strip is a device of the schematic with its gate and outer end on
+    the rail."""
     out, previous, width = [], None, None
     for index, gate in enumerate(gates):
         if gate == "|":
@@ -218,14 +223,9 @@ def orient(gates):
             continue
         following = next((g for g in gates[index + 1:] if g != "dummy"), None)
         if gate == "dummy":
-            if previous:
-                model = [g for g in out if isinstance(g, Gate)][-1]
-                net = previous
-            else:
-                model = following
-                net = following.device.nets[2]
-            out.append(Gate(model.device, model.w, model.l, net, net, net, dummy=True))
-            previous, width = net, model.w
+            model = [g for g in out if isinstance(g, Gate)][-1] if previous else following
+            out.append(Gate(model.device, model.w, model.l, rail_net, rail_net, rail_net, dummy=True))
+            previous, width = rail_net, model.w
             continue
         drain, source = gate.device.nets[0], gate.device.nets[2]
         if previous in (drain, source) and width == gate.w:
@@ -249,13 +249,15 @@ class Row:
     """One diffusion row. below and above list the nets whose tracks come first, bottom up, with None
     for a blank slot."""
 
-    def __init__(self, name, kind, wmax, entries, below=(), above=()):
-        self.name, self.kind, self.wmax, self.entries = name, kind, nm(wmax), entries
+    def __init__(self, name, kind, wmax, entries, below=(), above=(), ring=""):
+        """ring: "sides" for tap columns up to the next row's tap strip, "closed" for a strip of
+        the row's own on top as well."""
+        self.name, self.kind, self.wmax, self.entries, self.ring = name, kind, nm(wmax), entries, ring
         self.order = {"below": list(below), "above": list(above)}
         self.rail_net = "vssa" if kind == "n" else "vdda"
 
     def build(self, devices):
-        gates = orient(expand(self.entries, devices, self.wmax))
+        gates = orient(expand(self.entries, devices, self.wmax), self.rail_net)
         # along x
         strips, placed, x, island = [], [], 0, None
         for gate in gates:
@@ -311,6 +313,8 @@ class Row:
         slot_above, count = self.slots(above, self.order["above"])
         self.gate_y = {net: gfirst + i * TRACK_PITCH for net, i in slot_above.items()}
         self.height = gfirst + (count - 1) * TRACK_PITCH + TRACK // 2 + 300
+        if self.ring == "closed":
+            self.height += TOP_TAP
 
     def slots(self, nets, order):
         """Track slots for {net: via x}. A matched pair shares a slot where the two sides keep clear
@@ -394,6 +398,19 @@ class Row:
         return [*tracks.values(), *gtracks.values(), Track(self.rail_net, y0 + RAIL // 2, core_x0, core_x1, rail=True)]
 
 
+def tap_column(out, cx, y0, y1):
+    """p-tap column from the tap strip at y0 to the one at y1, under met1, for a ring on vssa."""
+    out.rect(TAP, cx - 205, y0 + 45, cx + 205, y1 + 455)
+    out.rect(PSDM, cx - 330, y0 - 80, cx + 330, y1 + 580)
+    out.rect(LI, cx - 165, y0 + 85, cx + 165, y1 + 415)
+    out.rect(MET1, cx - 250, y0, cx + 250, y1 + RAIL)
+    # cuts only between the strips, whose own cuts lie along x
+    for y in spread(y0 + 520, y1 - 20, 170, 340, 80):
+        out.square(LICON, cx, y, 170)
+    for y in spread(y0 + 520, y1 - 20, 170, 360, 60):
+        out.square(MCON, cx, y, 170)
+
+
 def rail(out, kind, y0, core_x0, core_x1):
     """Tap strip across the whole core, under a met1 rail."""
     out.rect(TAP, core_x0, y0 + 45, core_x1, y0 + 455)
@@ -413,6 +430,7 @@ class Resistors:
 
     nwell = None
     rail_net = "vssa"
+    ring = ""
 
     def __init__(self, name, names, flip=()):
         self.name, self.names, self.flip = name, names, set(flip)
@@ -477,12 +495,13 @@ def mim(out, device, x0, y0, trunk_x):
 
 ROWS = [
     Row("mirror", "n", 16, ["dummy", fingers("xpreamp.xtail", 20), fingers("xcmfb.xtfeed", 2), "dummy"]),
-    Row("pair", "n", 6, ["xcmfb.xtrack1", "|", "dummy", ("centroid", fingers("xpreamp.xinp", 8), fingers("xpreamp.xinm", 8)), "dummy", "|",
+    Row("pair", "n", 6, ["xcmfb.xtrack1", "|", "xpreamp.xdummy1", ("centroid", fingers("xpreamp.xinp", 8), fingers("xpreamp.xinm", 8)), "xpreamp.xdummy2", "|",
                          ("xcmfb.xtrack2", "flip")],
-        below=["vcmref", None, None, "outm", "xpreamp.tail", "outp"], above=["vcmref", None, "inp", "xpreamp.tail", "inm"]),
+        below=["vcmref", None, None, "outm", "xpreamp.tail", "outp"], above=["vcmref", None, "inp", "xpreamp.tail", "inm"],
+        ring="sides"),
     Resistors("load", ["xpreamp.xrdiffp", "xpreamp.xrdiffm"]),
     Row("cmfb", "n", 8, ["xcmfb.xiref", "xcmfb.xmidp", "xcmfb.xmidm", "xcmfb.xsensep", "xcmfb.xsensem", "xcmfb.xrefp", "xcmfb.xrefm",
-                         fingers("xcmfb.xsink", 4)]),
+                         fingers("xcmfb.xsink", 4)], ring="closed"),
     Row("loads", "p", 2, [fingers("xpreamp.xfixp", 8), *fingers("xpreamp.xctlp", 4), *fingers("xcmfb.xsdiode", 2),
                           *fingers("xcmfb.xldiode", 2), *fingers("xcmfb.xscopy", 2), *fingers("xpreamp.xctlm", 4), fingers("xpreamp.xfixm", 8)]),
     Row("latchn", "n", 4, ["xlatch.xlatchnp", "xlatch.xinp", fingers("xlatch.xtail", 2), "xlatch.xinm", "xlatch.xlatchnm"]),
@@ -491,7 +510,9 @@ ROWS = [
 ]
 CAPACITOR = "xcmfb.xicap"
 # trunks at the axis, in pitches to either side; a pair shares a track slot where the sides keep clear
-MATCHED = {"xpreamp.tail": 0, "outmid": 0, "outp": -1, "outm": 1, "xlatch.drain_p": -2, "xlatch.drain_m": 2, "droop_n": -3, "clear_n": 3}
+MATCHED = {"xpreamp.tail": 0, "outmid": 0, "clk": 0, "outp": -1, "outm": 1, "xlatch.drain_p": -2, "xlatch.drain_m": 2, "droop_n": -3, "clear_n": 3}
+# nets with a trunk on each side of the axis, so that each couples to outp and outm alike
+MIRRORED = {"vcmc": 4, "xcmfb.sense": 5}
 QUIET = {"outp", "outm"}    # a blank track slot beside these
 # the latch's switching nets keep their trunks clear of the CMFB's high-impedance nodes, whose
 # coupling moved the sampled common mode by 25 mV between the two decisions
@@ -530,7 +551,8 @@ def route(out, tracks, core_x0, core_x1, axis, keepout, reach, plate="vssa"):
                 return False
         return True
 
-    order = sorted(nets, key=lambda net: (net not in edge, net not in MATCHED, net not in reach, -len(nets[net]), net))
+    order = sorted(nets, key=lambda net: (net not in edge, net not in MATCHED and net not in MIRRORED, net not in reach,
+                                          -len(nets[net]), net))
     for net in order:
         group = nets[net]
         if len(group) < 2 and net not in edge and net not in reach:
@@ -541,9 +563,10 @@ def route(out, tracks, core_x0, core_x1, axis, keepout, reach, plate="vssa"):
             low, high = (low + high) // 2 - 300, (low + high) // 2 + 300
         if net in edge:
             xs = edge[net]
-        elif net in MATCHED:
-            xs = [axis + MATCHED[net] * TRUNK_PITCH]
-            if not free(xs[0], low, high, net):
+        elif net in MATCHED or net in MIRRORED:
+            xs = [axis + MATCHED[net] * TRUNK_PITCH] if net in MATCHED else \
+                [axis - MIRRORED[net] * TRUNK_PITCH, axis + MIRRORED[net] * TRUNK_PITCH]
+            if not all(free(x, low, high, net) for x in xs):
                 raise SystemExit(f"no room for the trunk of {net}")
         else:
             want = sum((t.x0 + t.x1) // 2 for t in group) // len(group)
@@ -556,7 +579,7 @@ def route(out, tracks, core_x0, core_x1, axis, keepout, reach, plate="vssa"):
             taken.append((x, low, high, net))
             out.rect(MET3, x - TRUNK // 2, low, x + TRUNK // 2, high)
         for track in group:
-            for x in xs if track.rail else [min(xs, key=lambda v: min(abs(v - track.x0), abs(v - track.x1)))]:
+            for x in xs if track.rail or net in MIRRORED else [min(xs, key=lambda v: min(abs(v - track.x0), abs(v - track.x1)))]:
                 if track.rail:
                     out.square(VIA1, x, track.y, 150)
                     out.rect(MET2, x - 250, track.y - 160, x + 250, track.y + 160)
@@ -595,7 +618,17 @@ def build(devices, rows, capacitor=CAPACITOR, name="core", ports=PORTS):
     # rows, bottom up
     y, tracks, wells, tops = 0, [], [], {}
     for row in rows:
-        tracks += row.draw(out, 0 if row is widest else axis - row.width // 2, y, core_x0, core_x1)
+        x0 = 0 if row is widest else axis - row.width // 2
+        tracks += row.draw(out, x0, y, core_x0, core_x1)
+        if row.ring:
+            top = y + row.height
+            if row.ring == "closed":
+                top -= TOP_TAP - 100
+                rail(out, "n", top, core_x0, core_x1)
+                tracks.append(Track("vssa", top + RAIL // 2, core_x0, core_x1, rail=True))
+            lo = min(strip.x0 for strip in row.strips)
+            for cx in (x0 + lo - RING_GAP, x0 + row.width + RING_GAP):
+                tap_column(out, cx, y, top)
         if row.nwell:
             if wells and row.nwell[0] - wells[-1][1] < 1270:
                 wells[-1] = (wells[-1][0], row.nwell[1])

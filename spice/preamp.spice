@@ -46,6 +46,9 @@ xinm5 outp inm tail vssa sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.08 as=1.08 pd=6.
 xinm6 outp inm tail vssa sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.08 as=1.08 pd=6.36 ps=6.36
 xinm7 outp inm tail vssa sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.08 as=1.08 pd=6.36 ps=6.36
 xinm8 outp inm tail vssa sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.08 as=1.08 pd=6.36 ps=6.36
+* dummies at both ends of the pair, sharing its tail strips; gate and outer end on vssa
+xdummy1 tail vssa vssa vssa sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.08 as=1.95 pd=6.36 ps=12.65
+xdummy2 tail vssa vssa vssa sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.08 as=1.95 pd=6.36 ps=12.65
 
 * fixed loads, gates on the slow-path integrator in cmfb
 * The integrator sets their current (83 uA at tt, 95 uA at ss, 1.5 V, 0 C); the size sets vbp.
