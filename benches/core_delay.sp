@@ -26,7 +26,7 @@ btap tap_source 0 v={vcm} - v(sign)*{vdiff/2}
 rref ref_source inp 10k
 rtap tap_source inm 10k
 
-xcore inp inm clk vbn droop_n clear_n outp outm vcmref vdda 0 core
+xcore inp inm clk vbn en droop_n clear_n outp outm vcmref vdda 0 core
 cdroop droop_n 0 5f
 cclear clear_n 0 5f
 

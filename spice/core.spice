@@ -1,6 +1,33 @@
 * romslice core: preamplifier, common-mode feedback and StrongARM latch (the drawn cell)
-.subckt core inp inm clk vbn droop_n clear_n outp outm vcmref vdda vssa
+.subckt core inp inm clk vbn en droop_n clear_n outp outm vcmref vdda vssa
 xpreamp inp inm outp outm outmid vcmc vbp vbn vdda vssa preamp
 xcmfb outp outm outmid vcmc vbp vcmref vbn vdda vssa cmfb
 xlatch clk outp outm droop_n clear_n vdda vssa strongarm
+
+* en buffers on vdda
+* L 1 keeps the input PMOS off when en sits at a vccd below vdda
+xeninvp en_n en vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xeninvn en_n en vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xenbufp en_b en_n vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xenbufn en_b en_n vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* power-down: outmid to vssa, which takes outp and outm down through the load halves, and
+* both load gates to vdda
+* Minimum devices, because they hang on nodes of the loop. The pull-down adds about 0.3 fF at
+* outmid and leaks picoamperes there while en is high (nfet tables, ff, L 0.15).
+* vcmc gets its own pull-up: left to the load-bias diode it creeps up on the sinks' leakage, and
+* 200 ns after en fell the controlled loads still carried 1.3 uA into the grounded outputs at tt.
+xoutoff outmid en_n vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xvbpoff vbp en_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xvcmcoff vcmc en_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* wake-up aid for vbp: while outmid sits well under vcmref, a copy of the bias diode pulls vbp
+* down beside the integrator's own 10 uA
+* The detector is a tracking-diode device on outmid (10 uA at vcmref) against a PMOS of about
+* 1 uA, so it lets go about 0.15 V under the target and stays off through the kickback dips.
+xkdetp kdet vssa vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xkdetn kdet outmid vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xkick vbp kdet ksink vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xksink ksink vbn vssa vssa sky130_fd_pr__nfet_01v8 w=32 l=1 ad=4.64 as=5.57 pd=33.2 ps=39.7
+
 .ends core

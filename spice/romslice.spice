@@ -5,7 +5,7 @@ xrefcap vref vssa refcap
 xbias ibias en vbn vdda vssa bias
 
 * vref on inp and vtap on inm, so a droop drives outp above outm and sets flag
-xcore vref vtap clk vbn droop_n clear_n outp outm vcmref vdda vssa core
+xcore vref vtap clk vbn en droop_n clear_n outp outm vcmref vdda vssa core
 xsr droop_n clear_n en flag flag_n vdda vssa srlatch
 
 * offset trim on the preamplifier outputs, code 64 is no shift
