@@ -23,8 +23,9 @@ xvcmcoff vcmc en_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0
 
 * wake-up aid for vbp: while outmid sits well under vcmref, a copy of the bias diode pulls vbp
 * down beside the integrator's own 10 uA
-* The detector is a tracking-diode device on outmid (10 uA at vcmref) against a PMOS of about
-* 1 uA, so it lets go about 0.15 V under the target and stays off through the kickback dips.
+* The detector is a tracking-diode device on outmid (10 uA at vcmref) against a long PMOS of 1 to
+* 4 uA, so the sink lets go 0.14 to 0.24 V under vcmref (operating points at four corners) and
+* the 60 mV kickback dips never reach it.
 xkdetp kdet vssa vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xkdetn kdet outmid vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xkick vbp kdet ksink vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
