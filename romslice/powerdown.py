@@ -139,17 +139,18 @@ def powerdown(folder, proof=PROOF):
         raise BenchError(f"no {proof} right decisions within {LIMIT * 1e9:.1f} ns in a row "
                          "after en rises")
 
-    # A flag that rises after en and before the first edge has no decision behind it.
+    # Flags with no decision behind them: a rise between en rising and the first edge, and a set
+    # where the input asked for none before the wake-up point (after it they count as wrong).
+    woken = steps[first:]
     errors = held_off_errors(t, flag, flag_n, vdd, off + CLEAR_ALLOWANCE, on)
     errors += flag_rises(t, flag, vdd, on, steps[0].edge)
+    errors += sum(1 for step in steps[:first] if step.level == 1 and step.expected == 0)
 
-    woken = steps[first:]
     figures = {
         "idd_off_ua": standby_current(t, current, on) * 1e6,
         "flag_errors": errors,
         "wakeup_ns": (woken[0].edge - on) * 1e9,
         "wrong": sum(1 for step in woken if not step.right),
-        "wake_flags": sum(1 for step in steps[:first] if step.level == 1 and step.expected == 0),
         "delay_ns": max(step.settle for step in woken if step.valid) * 1e9,
     }
     return figures

@@ -136,7 +136,6 @@ def test_awake_at_once(tmp_path):
     # the first edge after en rises keeps the flag at 0, so the second one is the first proof
     assert figures["wakeup_ns"] == pytest.approx((FIRST_EDGE + 89 * PERIOD - EN_RISE) / NS, abs=0.01)
     assert figures["wrong"] == 0
-    assert figures["wake_flags"] == 0
     assert figures["delay_ns"] == pytest.approx(DELAY / NS, abs=0.01)
 
 
@@ -168,9 +167,8 @@ def test_wrong_flag_while_waking_and_wrong_after_proof(tmp_path):
     figures = figures_of(tmp_path, decide=decide)
     # edge 92 expects 0 and sets the flag; edge 93 keeps it without a move
     assert figures["wakeup_ns"] == pytest.approx((FIRST_EDGE + 94 * PERIOD - EN_RISE) / NS, abs=0.01)
-    assert figures["wake_flags"] == 1
+    assert figures["flag_errors"] == 1
     assert figures["wrong"] == 1
-    assert figures["flag_errors"] == 0
 
 
 def test_delay_is_the_worst_after_wakeup_in_both_orders(tmp_path):
@@ -220,7 +218,7 @@ def test_main_prints_figures(tmp_path, capsys):
     folder = write_run(tmp_path / "run", powerdown_run(decide=awake_after(0)))
     assert main([str(folder)]) == 0
     names = [line.split(" = ")[0] for line in capsys.readouterr().out.splitlines()]
-    assert names == ["idd_off_ua", "flag_errors", "wakeup_ns", "wrong", "wake_flags", "delay_ns"]
+    assert names == ["idd_off_ua", "flag_errors", "wakeup_ns", "wrong", "delay_ns"]
 
 
 @pytest.mark.parametrize("case", ["no en", "no log", "en stays high", "en never rises",
