@@ -2,7 +2,7 @@ romslice power-down bench: en falls during a droop, 200 ns off with the clock ru
 .include spice/core.spice
 .include spice/romslice.spice
 
-* supplies; the bias source has a supply of its own, so i(vdd) is the channel's current alone
+* supplies, with the bias source on a supply of its own so that i(vdd) is the channel's current alone
 vdd vdda 0 {vdd}
 vbiasrail biasrail 0 {vdd}
 
