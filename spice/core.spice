@@ -33,9 +33,9 @@ xksink ksink vbn vssa vssa sky130_fd_pr__nfet_01v8 w=32 l=1 ad=4.64 as=5.57 pd=3
 
 * no set before the outputs are up: droop_n held high while kdet is high
 * At wake-up the outputs rise through the latch's input range in about a nanosecond. A rise inside
-* a clock-high phase gave a late set on the next cycle's input at three of twelve corners. Held
-* high, droop_n lets clear_n win every evaluation until the hold lets go. W 1 beats the latch's
-* pull-down at the start of evaluation, where 0.42 um did not.
+* a clock-high phase gave a late set on the next cycle's input (ff, 1.5 V, 0 C and tt, 1.5 V,
+* 100 C, passives high). Held high, droop_n lets clear_n win every evaluation until the hold lets
+* go. W 1 beats the latch's pull-down at the start of evaluation at 1.5 V, where 0.42 um did not.
 xholdinvp hold_n kdet vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xholdinvn hold_n kdet vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xhold droop_n hold_n vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
