@@ -8,7 +8,7 @@ import gdstk
 
 ROOT = Path(__file__).resolve().parent.parent
 SPICE = ["spice/core.spice", "spice/preamp.spice", "spice/cmfb.spice", "spice/strongarm.spice"]
-PORTS = "inp inm clk vbn droop_n clear_n outp outm vcmref vdda vssa".split()
+PORTS = "inp inm clk vbn en droop_n clear_n outp outm vcmref vdda vssa".split()
 
 # layers
 NWELL, DIFF, TAP, POLY, LICON, LI, MCON = (64, 20), (65, 20), (65, 44), (66, 20), (66, 44), (67, 20), (67, 44)
@@ -493,19 +493,21 @@ def mim(out, device, x0, y0, trunk_x):
 # placement
 
 ROWS = [
-    Row("mirror", "n", 16, ["dummy", fingers("xpreamp.xtail", 20), fingers("xcmfb.xtfeed", 2), "dummy"]),
+    Row("mirror", "n", 16, ["dummy", fingers("xpreamp.xtail", 20), fingers("xcmfb.xtfeed", 2), fingers("xksink", 2), "dummy"]),
     Row("pair", "n", 6, ["xcmfb.xtrack1", "|", "xpreamp.xdummy1", ("centroid", fingers("xpreamp.xinp", 8), fingers("xpreamp.xinm", 8)), "xpreamp.xdummy2", "|",
                          ("xcmfb.xtrack2", "flip")],
         below=["vcmref", None, None, "outm", "xpreamp.tail", "outp"], above=["vcmref", None, "inp", "xpreamp.tail", "inm"],
         ring="sides"),
     Resistors("load", ["xpreamp.xrdiffp", "xpreamp.xrdiffm"]),
     Row("cmfb", "n", 8, ["xcmfb.xiref", "xcmfb.xmidp", "xcmfb.xmidm", "xcmfb.xsensep", "xcmfb.xsensem", "xcmfb.xrefp", "xcmfb.xrefm",
-                         fingers("xcmfb.xsink", 4)], ring="closed"),
+                         fingers("xcmfb.xsink", 4), "|", "xoutoff", "xkdetn", "xkick", "|", "xeninvn", "xenbufn", "xholdinvn"],
+        ring="closed"),
     Row("loads", "p", 2, [fingers("xpreamp.xfixp", 8), *fingers("xpreamp.xctlp", 4), *fingers("xcmfb.xsdiode", 2),
-                          *fingers("xcmfb.xldiode", 2), *fingers("xcmfb.xscopy", 2), *fingers("xpreamp.xctlm", 4), fingers("xpreamp.xfixm", 8)]),
+                          "xcmfb.xldiode1", "xvcmcoff", "xcmfb.xldiode2", *fingers("xcmfb.xscopy", 2), *fingers("xpreamp.xctlm", 4), fingers("xpreamp.xfixm", 8)]),
     Row("latchn", "n", 4, ["xlatch.xlatchnp", "xlatch.xinp", fingers("xlatch.xtail", 2), "xlatch.xinm", "xlatch.xlatchnm"]),
-    Row("latchp", "p", 4, ["xlatch.xresetdp", "xlatch.xresetp", "xlatch.xlatchpp", "xlatch.xlatchpm", "xlatch.xresetm", "xlatch.xresetdm"]),
-    Row("cmfbp", "p", 4, [fingers("xcmfb.xtdiode", 5), fingers("xcmfb.xtcopy", 5), fingers("xcmfb.xmdiode", 8), fingers("xcmfb.xicopy", 4)]),
+    Row("latchp", "p", 4, ["xhold", "xlatch.xresetdp", "xlatch.xresetp", "xlatch.xlatchpp", "xlatch.xlatchpm", "xlatch.xresetm", "xlatch.xresetdm", "xholddummy"]),
+    Row("cmfbp", "p", 4, [fingers("xcmfb.xtdiode", 5), fingers("xcmfb.xtcopy", 5), fingers("xcmfb.xmdiode", 8), fingers("xcmfb.xicopy", 4), "|",
+                          "xvbpoff", "xkdetp", "|", "xeninvp", "xenbufp", "xholdinvp"]),
 ]
 CAPACITOR = "xcmfb.xicap"
 # trunks at the axis, in pitches to either side; a pair shares a track slot where the sides keep clear

@@ -36,7 +36,7 @@ xsensem sense outm vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.0756 as=0
 xsdiode1 sense sense vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.36 as=0.36 pd=2.36 ps=2.36
 xsdiode2 sense sense vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.36 as=0.36 pd=2.36 ps=2.36
 xscopy1 vcmc sense vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.36 as=0.36 pd=2.36 ps=2.36
-xscopy2 vcmc sense vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.36 as=0.36 pd=2.36 ps=2.36
+xscopy2 vcmc sense vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.65 as=0.36 pd=4.65 ps=2.36
 
 * reference pair on vcmref, sinks the I_T share at vcmc
 * With the outputs at vcmref it draws exactly the sense current, so vcmref sets the target.
@@ -51,8 +51,8 @@ xsink3 vcmc vbn vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=1 ad=1.44 as=1.44 pd=8.3
 xsink4 vcmc vbn vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=1 ad=1.44 as=2.6 pd=8.36 ps=16.65
 
 * load-bias diode, carries I_L0 + I_R - I_S; 5 uA/um, gm/ID 10 (pfet tables, tt, L 0.15)
-xldiode1 vcmc vcmc vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.36 as=0.36 pd=2.36 ps=2.36
-xldiode2 vcmc vcmc vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.36 as=0.36 pd=2.36 ps=2.36
+xldiode1 vcmc vcmc vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.65 as=0.36 pd=4.65 ps=2.36
+xldiode2 vcmc vcmc vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.36 as=0.65 pd=2.36 ps=4.65
 
 * slow path, integrates the linear common mode at outmid against vcmref on vbp
 * At balance the copy carries half the midpoint pair's current into the reference device,

@@ -6,10 +6,10 @@ xlatch clk outp outm droop_n clear_n vdda vssa strongarm
 
 * en buffers on vdda
 * L 1 keeps the input PMOS off when en sits at a vccd below vdda
-xeninvp en_n en vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xeninvn en_n en vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xenbufp en_b en_n vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xenbufn en_b en_n vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xeninvp en_n en vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1365 as=0.0756 pd=1.49 ps=0.78
+xeninvn en_n en vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1365 as=0.0756 pd=1.49 ps=0.78
+xenbufp en_b en_n vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1365 as=0.0756 pd=1.49 ps=0.78
+xenbufn en_b en_n vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1365 as=0.0756 pd=1.49 ps=0.78
 
 * power-down: outmid to vssa, which takes outp and outm down through the load halves, and
 * both load gates to vdda
@@ -17,28 +17,29 @@ xenbufn en_b en_n vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.
 * outmid and leaks picoamperes there while en is high (nfet tables, ff, L 0.15).
 * vcmc gets its own pull-up: left to the load-bias diode it creeps up on the sinks' leakage, and
 * 200 ns after en fell the controlled loads still carried 1.3 uA into the grounded outputs at tt.
-xoutoff outmid en_n vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xvbpoff vbp en_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xvcmcoff vcmc en_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xoutoff outmid en_n vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1365 as=0.0756 pd=1.49 ps=0.78
+xvbpoff vbp en_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1365 as=0.0756 pd=1.49 ps=0.78
+xvcmcoff vcmc en_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1365 as=0.1365 pd=1.49 ps=1.49
 
 * wake-up aid for vbp: while outmid sits well under vcmref, a copy of the bias diode pulls vbp
 * down beside the integrator's own 10 uA
 * The detector is a tracking-diode device on outmid (10 uA at vcmref) against a long PMOS of 1 to
 * 4 uA, so the sink lets go 0.14 to 0.24 V under vcmref (operating points at four corners) and
 * the 60 mV kickback dips never reach it.
-xkdetp kdet vssa vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xkdetn kdet outmid vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xkick vbp kdet ksink vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xksink ksink vbn vssa vssa sky130_fd_pr__nfet_01v8 w=32 l=1 ad=4.64 as=5.57 pd=33.2 ps=39.7
+xkdetp kdet vssa vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1365 as=0.0756 pd=1.49 ps=0.78
+xkdetn kdet outmid vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1365 as=0.0756 pd=1.49 ps=0.78
+xkick vbp kdet ksink vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1365 as=0.1365 pd=1.49 ps=1.49
+xksink1 ksink vbn vssa vssa sky130_fd_pr__nfet_01v8 w=16 l=1 ad=2.88 as=2.88 pd=16.36 ps=16.36
+xksink2 ksink vbn vssa vssa sky130_fd_pr__nfet_01v8 w=16 l=1 ad=2.88 as=2.88 pd=16.36 ps=16.36
 
 * no set before the outputs are up: droop_n held high while kdet is high
 * At wake-up the outputs rise through the latch's input range in about a nanosecond. A rise inside
 * a clock-high phase gave a late set on the next cycle's input (ff, 1.5 V, 0 C and tt, 1.5 V,
 * 100 C, passives high). Held high, droop_n lets clear_n win every evaluation until the hold lets
 * go. W 1 beats the latch's pull-down at the start of evaluation at 1.5 V, where 0.42 um did not.
-xholdinvp hold_n kdet vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xholdinvn hold_n kdet vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xhold droop_n hold_n vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xholdinvp hold_n kdet vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1365 as=0.1365 pd=1.49 ps=1.49
+xholdinvn hold_n kdet vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1365 as=0.1365 pd=1.49 ps=1.49
+xhold droop_n hold_n vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.325 as=0.325 pd=2.65 ps=2.65
 * the same drain on clear_n, always off, so both latch nodes carry one load
-xholddummy clear_n vdda vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xholddummy clear_n vdda vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.325 as=0.325 pd=2.65 ps=2.65
 .ends core

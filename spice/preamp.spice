@@ -79,7 +79,7 @@ xctlp1 outp vcmc vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.36 as=0.36 pd
 xctlp2 outp vcmc vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.36 as=0.36 pd=2.36 ps=2.36
 xctlp3 outp vcmc vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.36 as=0.36 pd=2.36 ps=2.36
 xctlp4 outp vcmc vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.36 as=0.36 pd=2.36 ps=2.36
-xctlm1 outm vcmc vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.36 as=0.36 pd=2.36 ps=2.36
+xctlm1 outm vcmc vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.36 as=0.65 pd=2.36 ps=4.65
 xctlm2 outm vcmc vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.36 as=0.36 pd=2.36 ps=2.36
 xctlm3 outm vcmc vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.36 as=0.36 pd=2.36 ps=2.36
 xctlm4 outm vcmc vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.36 as=0.36 pd=2.36 ps=2.36
