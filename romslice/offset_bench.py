@@ -8,7 +8,7 @@ from romslice.sim import command_deck
 
 DECK = "benches/offset.sp"
 PERIOD = 2.5e-9
-PROBE = "@m.xdut.xcore.xpreamp.xinm.msky130_fd_pr__nfet_01v8[vth]"
+PROBE = "@m.xdut.xcore.xpreamp.xinm1.msky130_fd_pr__nfet_01v8[vth]"
 
 
 def build(root, header_path, netlist_path):
