@@ -69,7 +69,8 @@ set num_threads=1
 shell iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s trim_search -o trim_search.vvp $ROOT/rtl/trim_search.sv $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog/primitives.v $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog/sky130_fd_sc_hd.v
 
 save v(clk) v(flag) v(flag_n) v(vrail) v(vdda) v(vccd) v(done) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6)
-tran 20p $&tstop
+* largest step 50 ps: the delay moves 1% and the run takes two thirds of the time (doc/notes.md)
+tran 20p $&tstop 0 50p
 write wave.raw v(clk) v(flag) v(flag_n) v(vrail) v(vdda) v(vccd) v(done) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6)
 .endc
 .end

@@ -43,9 +43,10 @@ set num_threads=1
 * fails stops the run instead of reading an unsettled bias.
 optran 1 1 1 0 10u 0
 
-* every device that must stay saturated; MOS capacitors have no V_DS and are left out
-set nfets = ( xpreamp.xtail xpreamp.xinp xpreamp.xinm xcmfb.xtfeed xcmfb.xsensep xcmfb.xsensem xcmfb.xrefp xcmfb.xrefm xcmfb.xsink xcmfb.xmidp xcmfb.xmidm xcmfb.xiref )
-set pfets = ( xpreamp.xfixp xpreamp.xfixm xpreamp.xctlp1 xpreamp.xctlp2 xpreamp.xctlm1 xpreamp.xctlm2 xcmfb.xtcopy xcmfb.xscopy1 xcmfb.xscopy2 xcmfb.xicopy )
+* every device that must stay saturated; MOS capacitors have no V_DS and are left out.
+* The fingers of one device share all four nets, so its first finger stands for it.
+set nfets = ( xpreamp.xtail1 xpreamp.xinp1 xpreamp.xinm1 xcmfb.xtfeed1 xcmfb.xsensep xcmfb.xsensem xcmfb.xrefp xcmfb.xrefm xcmfb.xsink1 xcmfb.xmidp xcmfb.xmidm xcmfb.xiref )
+set pfets = ( xpreamp.xfixp1 xpreamp.xfixm1 xpreamp.xctlp1 xpreamp.xctlm1 xcmfb.xtcopy1 xcmfb.xscopy1 xcmfb.xscopy2 xcmfb.xicopy1 )
 
 let margin_mv = 1e99
 set worst = none

@@ -47,7 +47,8 @@ cflag_n flag_n 0 50f
 .control
 set num_threads=1
 save v(clk) v(flag) v(flag_n) v(vrail) v(vrefs) v(vdda) v(en) i(vdd)
-tran 20p 440n
+* largest step 50 ps: the delay moves 1% and the run takes two thirds of the time (doc/notes.md)
+tran 20p 440n 0 50p
 write wave.raw v(clk) v(flag) v(flag_n) v(vrail) v(vrefs) v(vdda) v(en) i(vdd)
 .endc
 .end

@@ -21,7 +21,8 @@ cflag_n flag_n 0 50f
 .control
 set num_threads=1
 save v(clk) v(vdda) v(xdut.outp) v(xdut.outm) v(xdut.vcmref)
-tran 10p 800n
+* largest step 50 ps: the delay moves 1% and the run takes two thirds of the time (doc/notes.md)
+tran 10p 800n 0 50p
 write wave.raw v(clk) v(vdda) v(xdut.outp) v(xdut.outm) v(xdut.vcmref)
 .endc
 .end

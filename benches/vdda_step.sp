@@ -15,7 +15,8 @@ vdd vdda 0 pwl(0 {vdd}
 .control
 set num_threads=1
 save v(clk) v(flag) v(flag_n) v(vrail) v(vrefs) v(vdda) v(xdut.outp) v(xdut.outm) v(xdut.vcmref)
-tran 20p 260n
+* largest step 50 ps: the delay moves 1% and the run takes two thirds of the time (doc/notes.md)
+tran 20p 260n 0 50p
 write wave.raw v(clk) v(flag) v(flag_n) v(vrail) v(vrefs) v(vdda) v(xdut.outp) v(xdut.outm) v(xdut.vcmref)
 .endc
 .end

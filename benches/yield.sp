@@ -25,7 +25,8 @@ cflag_n flag_n 0 50f
 .control
 set num_threads=1
 save v(clk) v(flag) v(flag_n) v(vrail) v(vrefs) v(vdda)
-tran 20p 86n
+* largest step 50 ps: the delay moves 1% and the run takes two thirds of the time (doc/notes.md)
+tran 20p 86n 0 50p
 write wave.raw v(clk) v(flag) v(flag_n) v(vrail) v(vrefs) v(vdda)
 .endc
 .end

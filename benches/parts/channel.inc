@@ -32,6 +32,7 @@ set num_threads=1
 save v(clk) v(flag) v(flag_n) v(vrail) v(vrefs) v(vdda) v(xdut.outp) v(xdut.outm) v(xdut.vcmref) i(vdd) i(vrail)
 * ngspice caps its internal step at the print step; 5 ps tripled the run time and moved the
 * delay by 0.15%
-tran 20p 301n
+* largest step 50 ps: the delay moves 1% and the run takes two thirds of the time (doc/notes.md)
+tran 20p 301n 0 50p
 write wave.raw v(clk) v(flag) v(flag_n) v(vrail) v(vrefs) v(vdda) v(xdut.outp) v(xdut.outm) v(xdut.vcmref) i(vdd) i(vrail)
 .endc
