@@ -317,6 +317,7 @@ PORTS = """\
 | vref | analog input | 0.88 to 1.07 V | threshold times 0.55, from a source of about 10 kOhm |
 | ibias | bias input | 20 uA | current into the pin, sunk by the bias diode |
 | clk | digital input | 400 MHz, 50% duty | the latch evaluates while clk is high, and the trim search runs on its rising edges |
+| en | digital input | vssa to vccd | 1 runs the channel; 0 powers it down (flag 0, flag_n 1, under 1 uA from vdda at tt) and stops a trim search, from a register of the system on clk |
 | rst_n | digital input | vssa to vccd | asynchronous reset of the trim search, which sets the code to 64 and done low |
 | cal | digital input | vssa to vccd | a rising edge starts a trim search |
 | flag | digital output | vssa to vdda | 1 when vtap was below vref at the last rising edge of clk |
@@ -357,7 +358,7 @@ def document(parts):
         "A MIM capacitor across each section of the divider makes it a compensated attenuator, so the "
         "tap follows fast rail edges. A fully differential preamplifier with an NMOS input pair drives "
         "a StrongARM latch, and a NAND SR latch holds each decision as `flag` and `flag_n` for the rest "
-        "of the cycle. Continuous-time common-mode feedback holds the preamplifier's outputs on "
+        "of the cycle, each pin driven by its own inverter. Continuous-time common-mode feedback holds the preamplifier's outputs on "
         "`vcmref`, the gate voltage of diode-connected NMOS devices that track the input pair's "
         "threshold. Its fast path is a pseudo-differential sense pair, and its slow path integrates "
         "the midpoint of the load resistor, so the static error drops out.",
@@ -367,6 +368,11 @@ def document(parts):
         "A small search logic on vccd sets the code during calibration. The preamplifier, CMFB and "
         "StrongARM form the drawn core, which is extracted. The divider, reference capacitor, bias, "
         "trim DAC and SR latch are schematics.",
+        "",
+        "`en` low powers the channel down: the bias line and the preamplifier's midpoint go to vssa, "
+        "the load gates to vdda, the SR latch is cleared and the divider stays connected. At wake-up "
+        "a timed boost and a bypass of the bias filter bring vbn back, and a sink switched by the "
+        "preamplifier's midpoint pulls vbp down, within the 100 ns wake-up row.",
         "",
         "## Ports",
         "",

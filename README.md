@@ -34,6 +34,18 @@ The loop has two paths into the split PMOS loads:
 
 At DC the integrator forces the true common mode onto `vcmref`, so the output conductance of the short PMOS devices and the square-law error of the sense pair drop out of the static error. The fast path settles the kickback of every clock edge within the half cycle. Sensing the midpoint also keeps the integrator right after a deep droop, when one output is cut off and the square-law pair reads the common mode far too high. `cmfb_loop` breaks each loop in turn (vcmc, then vbp) with the other closed, in both latch states, and reports the lowest margin over every downward unity crossing.
 
+## SR latch and output stages
+
+The NAND SR latch holds each decision for the rest of the cycle. Each pin has its own inverter (8/4 um) driven from the latch's opposite node, so a route on flag or flag_n never loads the latch itself; every channel bench loads both pins with 50 fF. While en is low a 2 um device clears the latch, so flag is 0 and flag_n is 1 through a power-down, and a stray set pulse cannot raise flag.
+
+## Power-down
+
+`en` (vccd levels) runs the channel when high. When it falls, vbn is pulled to vssa, so the tail, the sinks, the tracking feed and the trim DAC stop; outmid is pulled to vssa, which takes outp and outm down through the load halves; vbp and vcmc are pulled to vdda, so no node floats on leakage; and the SR latch is cleared. The divider stays connected, so the tap needs no resettling. At wake-up a boost current into the bias diode and a bypass of the bias filter, each ended by its own RC section from en, bring vbn back within tens of nanoseconds, and a sink switched by a detector on outmid pulls vbp down until the outputs are near vcmref. The same detector holds droop_n high until then, so no late set reaches the flag. The `powerdown` bench lowers en while a droop is flagged, keeps it low for 200 ns with the clock running and ibias stopped, then raises it with ibias and runs the alternating ±10 mV input.
+
+## Supply steps
+
+Every capacitor that holds a gate returns to its device's source rail: the integrating MIM at vbp sits on vdda, the fixed loads' source, so a step of vdda leaves their V_SG in place. The `vdda_step` bench moves vdda 50 mV toward the middle of its range in 1 ns and back 50 ns later, at 0.1, 1.1 and 2.1 ns after a rising edge, during the alternating run; `make targets` runs the same steps at five clock positions.
+
 ## Trim DAC
 
 Seven bits t0 to t6 at vccd levels steer 130 unit sinks of about 0.38 uA (from vbn) between `outp` and `outm` through one cascode per output, so the common-mode current does not depend on the code. Code 64 is no shift, and each code step up moves the switching point of vtap - vref up by one step (0.43 to 0.56 mV over the corners, reach 26 to 34 mV either way). The benches other than calibrate run at code 64, with the bits driven through 1 kOhm.
@@ -77,6 +89,7 @@ The model bench (`python3 -m romslice.model_bench`) takes the parameters at its 
 | vref | analog input | 0.88 to 1.07 V | threshold times 0.55, from a source of about 10 kOhm |
 | ibias | bias input | 20 uA | current into the pin, sunk by the bias diode |
 | clk | digital input | 400 MHz, 50% duty | the latch evaluates while clk is high |
+| en | digital input | vssa to vccd | 1 runs the channel, 0 powers it down (from a register of the system on clk) |
 | t0 to t6 | digital inputs | vssa to vccd (1.6 to 1.95 V) | trim code, t6 the most significant bit; 64 is no shift |
 | flag | digital output | vssa to vdda | 1 when vtap was below vref at the last rising edge |
 | flag_n | digital output | vssa to vdda | complement of flag |

@@ -251,3 +251,29 @@ clk now runs on the StrongARM's centre line, vcmc and sense each have a trunk on
 |---|---|---|---|
 | fingered core before these repairs | +0.018 mV | -0.311 mV | -0.33 mV |
 | after | +0.019 mV | +0.073 mV | +0.054 mV |
+
+## Common mode under mismatch
+
+With the slow path's midpoint pair, its reference device and the midpoint mirror at 0.42/0.5, the sampled common mode at code 64 left its target by up to 58 mV over 20 samples (sigma 28 mV, trimdac bench), because these devices set the common mode at DC.
+
+Fix: they load only outmid and vbp, so they were sized for matching. The midpoint pair and the reference are 0.7/1 (threshold sigma 6 mV against 16 mV at 0.42/0.5), and the midpoint diode and copy are 8 and 4 fingers of 4/0.5. With equal widths the samples then sat at −22 to −7 mV at tt, because the latch's kick leaves the common mode sampled before the edge about 15 mV under the DC level, and mismatch took some past 30 mV. The reference is now 0.75 wide, 7% more current than a side of the pair, so the integrator holds outmid 11 to 21 mV above vcmref at DC and the samples centre on the target. The tracking diodes stay at 0.42/0.5: a wider diode at the same current would lower vcmref with it. The fixed loads became 8 fingers of 2/0.25 in the kit's 1 to 3 um bin, which hold vbp 31 mV above one 15 um device at ss, 1.5 V, 0 C and leave the reference device its headroom. The sampled common mode at ss, 1.5 V, 0 C rose from about 10 mV to 23.4 mV on the extracted core (channel bench), still inside its 30 mV row.
+
+## Power-down: standby through the controlled loads
+
+With vbn grounded, outmid pulled to vssa and vbp pulled to vdda, vcmc was left to the load-bias diode and crept up on the sinks' leakage. 200 ns after en fell the controlled loads still carried 1.3 uA into the grounded outputs at tt, over the 1 uA row.
+
+Fix: vcmc gets its own pull-up to vdda while en is low. The schematic then drew 0.365 uA at tt, 1.8 V, 27 C and 1.90 uA at ff, 1.95 V, 100 C (powerdown bench).
+
+## Power-down: wake-up
+
+ibias alone needs about 80 ns to charge the mirror gates to 0.65 V, and the vbn filter adds a 50 ns time constant, so the plan's fast path was needed: a boost of 83 uA (ss, 1.5 V, 0 C) to 200 uA (ff, 1.95 V) into the bias diode and a bypass across the filter, each ended by its own RC section from the buffered en. The boost ends 10 to 26 ns after en rises and the bypass 26 to 64 ns after (bias alone with its mirrors, five corners); the boost must end first, because its excess at the fast corners lifts the diode by up to 0.13 V and vbn settles back through the bypass. en low empties both sections at once, so a short power-down still gives a whole wake-up.
+
+vbp then limited the wake-up: the integrator pulls it down from vdda with its own 10 uA only. A sink of 32/1 from vbn, switched by a detector on outmid, now adds its current while outmid sits well under vcmref. The detector is a tracking-diode device on outmid against a long PMOS, so it lets go 0.14 to 0.24 V under vcmref (operating points at four corners) and the 60 mV kickback dips never reach it. The schematic's wake-up was then 13.5 to 28.5 ns over the corners.
+
+## Power-down: late set at wake-up
+
+At wake-up the outputs rise through the latch's input range in about a nanosecond. A rise inside a clock-high phase gave a late set on the next cycle's input at ff, 1.5 V, 0 C and tt, 1.5 V, 100 C with the passives high (powerdown bench). Fix: the detector also holds droop_n high until the outputs are up, so clear_n wins every evaluation until then. The hold PMOS is 1 um wide, because 0.42 um lost against the latch's pull-down at the start of evaluation at 1.5 V, and an equal device that is always off sits on clear_n so both latch nodes carry one load.
+
+## Largest time step of the long transient benches
+
+With the supply-step and power-down benches and 20 mismatch samples of the channel, the sign-off rows would have passed the 30 minutes of CI. ngspice takes the print step as its largest step when none is given. A largest step of 50 ps in the channel, calibrate, yield, start-up, supply-step and power-down benches took the channel bench at ss, 1.5 V, 0 C from 55 s to 35 s, with its delay from 0.7377 to 0.7452 ns and its sampled common mode from 23.36 to 23.41 mV, and the calibrate bench from 87 to 56 s (`signoff sim` with the extracted core, before and after). The recovery benches and the model bench keep the 20 ps step, because their rows read a single decision's delay.
