@@ -65,12 +65,11 @@ xldiode2 vcmc vcmc vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.36 as=0.65 
 * L 1 lowers the threshold by 40 mV at vcmref (nfet tables, ss, L 1 against L 0.5), so
 * V_dsat rises to about 0.28 V and the reference keeps 58 to 66 mV over vbp at ss, 1.5 V, 0 C;
 * L 2 would not fit. W 0.7 holds the reference near 9 uA, which sets the slow loop's gain.
-* The reference is 0.75 wide, 7% more current than a side of the pair, so the integrator
-* holds outmid 11 to 21 mV above vcmref at DC (clock low, five corners). This centres the
-* common mode sampled before the edge, which the latch's kick leaves 15 mV low on average
-* at tt; with equal widths the samples sat at -22 to -7 mV and mismatch took them past 30 mV.
-xmidp msense outmid vssa vssa sky130_fd_pr__nfet_01v8 w=0.7 l=1 ad=0.126 as=0.2275 pd=1.06 ps=2.05
-xmidm msense outmid vssa vssa sky130_fd_pr__nfet_01v8 w=0.7 l=1 ad=0.126 as=0.2275 pd=1.06 ps=2.05
+* The reference is 0.725 wide, 3.6% more current than a side of the pair, so the integrator
+* holds outmid 2 to 7 mV above vcmref at DC (clock low, five corners). The latch's kick moves the
+* common mode sampled before the edge 12 mV under the cycle's average at tt and ff and 7 to 12 mV
+* over it at ss, and this width centres that spread; at 0.75 ss, 1.5 V, 100 C sampled 32 mV.
+* Wider or longer devices for matching cost the slow loop's margin or the reference's headroom.
 * midpoint diode and copy, 8 and 4 fingers of 4/0.5: L 0.5 halves the current mismatch
 * of L 0.25 at one current, and 0.6 uA/um (gm/ID near 14, pfet tables, ss, L 0.5) keeps
 * V_SG near 1.1 V, so msense leaves the midpoint pair 120 mV at ss, 1.5 V, 0 C.
@@ -87,7 +86,7 @@ xicopy1 vbp msense vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=0.72 as=0.72 p
 xicopy2 vbp msense vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=0.72 as=0.72 pd=4.36 ps=4.36
 xicopy3 vbp msense vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=0.72 as=0.72 pd=4.36 ps=4.36
 xicopy4 vbp msense vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=0.72 as=1.3 pd=4.36 ps=8.65
-xiref vbp vcmref vssa vssa sky130_fd_pr__nfet_01v8 w=0.75 l=1 ad=0.2438 as=0.2438 pd=2.15 ps=2.15
+xiref vbp vcmref vssa vssa sky130_fd_pr__nfet_01v8 w=0.725 l=1 ad=0.2356 as=0.2356 pd=2.1 ps=2.1
 
 * integrating capacitor, 0.3 pF of MIM; puts the slow path's zero near 150 MHz (estimate)
 * A MOS gate here sat near 0.39 V at ss, 1.5 V, 0 C, under its threshold, and gave half its value.
