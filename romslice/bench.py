@@ -7,7 +7,7 @@ import sys
 import numpy as np
 
 from romslice.commonmode import sample_before_edges, sample_times, settle_time
-from romslice.delay import (ClockEdgeError, Cycle, Reading, crossings, decisions, flag_level,
+from romslice.delay import (ClockEdgeError, Cycle, LateDecisionError, Reading, crossings, decisions, flag_level,
                             read_cycles, rising_edges, worst)
 from romslice.rawfile import read_raw
 
@@ -210,27 +210,38 @@ def supply_step(folder, first_cycle=8, least_step=0.04):
     if np.max(np.abs(vdda - vdd)) < least_step:
         raise BenchError(f"vdda never moves {least_step * 1e3:.0f} mV from {vdd} V")
 
+    edges = rising_edges(t, raw["clk"], vdd)
+    if len(edges) <= first_cycle + 1:
+        raise BenchError(f"only {len(edges)} rising edges")
+    period = float(np.median(np.diff(edges)))
+    times = sample_times(t, raw["clk"], vdd)
+    samples = sample_before_edges(t, raw["clk"], vdd, common_mode(raw))
+    window = times > edges[first_cycle] - period / 2
+    if not np.any(window):
+        raise BenchError("no common-mode sample after the settling cycles")
+    cm_error_mv = float(np.max(np.abs(samples[window]))) * 1e3
+
     # Flags are read as a share of the supply at each instant, so a flag that just follows
     # the step is neither a decision nor a late swing.
     scale = vdd / vdda
-    reading = read_run(t, raw["clk"], raw["flag"] * scale, raw["flag_n"] * scale, vdd,
-                       expected_flags(raw, rising_edges(t, raw["clk"], vdd)))
+    try:
+        reading = read_run(t, raw["clk"], raw["flag"] * scale, raw["flag_n"] * scale, vdd,
+                           expected_flags(raw, edges))
+    except LateDecisionError as error:
+        # A decision still settling after the clock fell is lost by the SR latch. It counts as
+        # one wrong decision, with its settling time as the delay; the cycles after it are not read.
+        print(f"vdda_step: late decision: {error}; counted as one wrong decision, "
+              "the rest of the run not read", file=sys.stderr)
+        return {"wrong": 1, "delay_ns": (error.done - error.edge) * 1e9,
+                "cm_error_mv": cm_error_mv}, None
     cycles = reading.cycles
     if len(cycles) <= first_cycle + 1:
         raise BenchError(f"only {len(cycles)} judged cycles")
     judged = cycles[first_cycle:]
-    period = float(np.median(np.diff([cycle.edge for cycle in cycles])))
-
-    times = sample_times(t, raw["clk"], vdd)
-    samples = sample_before_edges(t, raw["clk"], vdd, common_mode(raw))
-    window = times > judged[0].edge - period / 2
-    if not np.any(window):
-        raise BenchError("no common-mode sample after the settling cycles")
-
     figures = {
         "wrong": reading.wrong,
         "delay_ns": worst([cycle.delay for cycle in judged if cycle.right]) * 1e9,
-        "cm_error_mv": float(np.max(np.abs(samples[window]))) * 1e3,
+        "cm_error_mv": cm_error_mv,
     }
     return figures, reading
 

@@ -16,6 +16,15 @@ class ClockEdgeError(DelayError):
     pass
 
 
+class LateDecisionError(ClockEdgeError):
+    """Outputs that settle after the falling edge that follows their rising edge."""
+
+    def __init__(self, edge, done, fall):
+        super().__init__(f"outputs settle at {done:.4e} s, after the falling edge at {fall:.4e} s "
+                         f"that follows the rising edge at {edge:.4e} s")
+        self.edge, self.done, self.fall = edge, done, fall
+
+
 @dataclass(frozen=True)
 class Decision:
     edge: float
@@ -209,10 +218,7 @@ def _delay(t, flag, flag_n, vdd, decision, start, falls):
     # after the falling edge belongs to the next rising edge (an inverted clock).
     later = falls[falls > decision.edge]
     if later.size and done > later[0]:
-        raise ClockEdgeError(
-            f"outputs settle at {done:.4e} s, after the falling edge at {later[0]:.4e} s "
-            f"that follows the rising edge at {decision.edge:.4e} s"
-        )
+        raise LateDecisionError(float(decision.edge), float(done), float(later[0]))
     return float(done - decision.edge)
 
 

@@ -678,6 +678,15 @@ def test_supply_step_cm_is_the_largest_distance(tmp_path, first, second):
     assert figures["cm_error_mv"] == pytest.approx(27, abs=1e-6)
 
 
+def test_decision_settling_after_the_falling_edge_counts_as_wrong(tmp_path, capsys):
+    figures, reading = supply_step(step_folder(tmp_path, delays={50: 1.4 * NS},
+                                               samples={60: -12 * MV}))
+    assert reading is None
+    assert figures == {"wrong": 1, "delay_ns": pytest.approx(1.4, abs=PS / NS),
+                       "cm_error_mv": pytest.approx(12, abs=1e-4)}
+    assert "late decision" in capsys.readouterr().err
+
+
 def test_supply_step_prints_its_figures(tmp_path, capsys):
     folder = step_folder(tmp_path, samples={60: -12 * MV}, delays={70: 0.75 * NS})
     assert main(["vdda_step", str(folder)]) == 0
