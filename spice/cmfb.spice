@@ -70,6 +70,8 @@ xldiode2 vcmc vcmc vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.36 as=0.65 
 * common mode sampled before the edge 12 mV under the cycle's average at tt and ff and 7 to 12 mV
 * over it at ss, and this width centres that spread; at 0.75 ss, 1.5 V, 100 C sampled 32 mV.
 * Wider or longer devices for matching cost the slow loop's margin or the reference's headroom.
+xmidp msense outmid vssa vssa sky130_fd_pr__nfet_01v8 w=0.7 l=1 ad=0.126 as=0.2275 pd=1.06 ps=2.05
+xmidm msense outmid vssa vssa sky130_fd_pr__nfet_01v8 w=0.7 l=1 ad=0.126 as=0.2275 pd=1.06 ps=2.05
 * midpoint diode and copy, 8 and 4 fingers of 4/0.5: L 0.5 halves the current mismatch
 * of L 0.25 at one current, and 0.6 uA/um (gm/ID near 14, pfet tables, ss, L 0.5) keeps
 * V_SG near 1.1 V, so msense leaves the midpoint pair 120 mV at ss, 1.5 V, 0 C.

@@ -7,24 +7,39 @@
 * bottom, its gate capacitance no longer depends on the latch state, which gave about 11 mV of
 * hysteresis at the StrongARM input when it sat at the top.
 
+* input buffers
+* Two inverters on each StrongARM output, so the NAND gates load droop_n and clear_n the same
+* whatever the latch holds. Straight on the pins, the gate about to flip fed its output swing back
+* through its input devices into the one StrongARM output that had to fall, which held the
+* previous decision against inputs of up to 0.37 mV at ss, 1.5 V, 0 C and 0.66 mV at ff,
+* 1.5 V, 100 C (vtap - vref, code 64, ramps of 0.02 mV a clock).
+xbufdroopp droop_b droop_n vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbufdroopn droop_b droop_n vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbufsetp set_n droop_b vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xbufsetn set_n droop_b vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xbufclearp clear_b clear_n vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbufclearn clear_b clear_n vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbufresetp reset_n clear_b vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xbufresetn reset_n clear_b vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
 * set gate, state = NAND(droop_n, state_n)
-* The 3 um gates load droop_n and clear_n more than 2 um ones did: the StrongARM time constant
-* went from 166 to 208 ps at ss, 1.5 V, 0 C (latch bench), while the channel delay there fell from
-* 0.81 ns (2 um gates, 6/3 stages) to 0.77 ns.
+* Straight on droop_n and clear_n, 3 um gates took the StrongARM time constant from 166 to 208 ps
+* at ss, 1.5 V, 0 C (latch bench), while the channel delay there fell from 0.81 ns (2 um gates,
+* 6/3 stages) to 0.77 ns; the buffers now carry that load.
 * W 3 gives 165 uA into state, about 20 fF with the output stage's gate, so 90% in about 0.16 ns at ss 0 C (pfet tables, ss, L 0.15, VGS 1.5 gives 55 uA/um)
-xsetp state droop_n vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xsetp state set_n vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * minimum, it only holds state high
 xsetholdp state state_n vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * W 3 against the 3 um PMOS keeps the switching level at 0.68 V at ss 0 C, as 2 against 2 did (nfet tables, ss, L 0.15, gm/ID 17 at VGS 0.8)
-xsetn set_stack droop_n vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xsetn set_stack set_n vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * W 2 speeds the fall of state, which the opposite output stage waits for (channel at ss, 1.5 V, 0 C
 * with 6/3 stages on 2 um gates: 0.81 ns, against 0.83 ns with W 1)
 xsetholdn state state_n set_stack vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * clear gate, state_n = NAND(clear_n, state), sized as the set gate
-xclearp state_n clear_n vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xclearp state_n reset_n vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xclearholdp state_n state vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xclearn clear_stack clear_n vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xclearn clear_stack reset_n vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xclearholdn state_n state clear_stack vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * output stages, each from the opposite node, so flag = state and flag_n = state_n
