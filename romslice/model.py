@@ -5,7 +5,7 @@ import re
 
 import numpy as np
 
-from romslice.delay import read_cycles
+from romslice.bench import read_run
 
 FIT_MV = (4.0, 20.0, 100.0)
 CHECK_MV = (2.0, 10.0, 50.0)
@@ -70,7 +70,8 @@ def level_delays(t, clk, flag, flag_n, vdd, expected, levels, settle_cycles):
     first_edge + count - 1, of which the first settle_cycles are left out. Every decision
     of a level must be right and move the flag.
     """
-    reading = read_cycles(t, clk, flag, flag_n, vdd, expected)
+    # the operating point can leave the SR latch undecided, which the first edge resolves
+    reading = read_run(t, clk, flag, flag_n, vdd, expected)
     cycles = reading.cycles
     result = {}
     for overdrive, first, count in levels:
