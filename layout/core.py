@@ -513,7 +513,7 @@ CAPACITOR = "xcmfb.xicap"
 # trunks at the axis, in pitches to either side; a pair shares a track slot where the sides keep clear
 MATCHED = {"xpreamp.tail": 0, "outmid": 0, "clk": 0, "outp": -1, "outm": 1, "xlatch.drain_p": -2, "xlatch.drain_m": 2, "droop_n": -3, "clear_n": 3}
 # nets with a trunk on each side of the axis, so that each couples to outp and outm alike
-MIRRORED = {"vcmc": 4, "xcmfb.sense": 5}
+MIRRORED = {"vcmc": 4, "xcmfb.sense": 6}
 QUIET = {"outp", "outm"}    # a blank track slot beside these
 # the latch's switching nets keep their trunks clear of the CMFB's high-impedance nodes, whose
 # coupling moved the sampled common mode by 25 mV between the two decisions

@@ -90,11 +90,15 @@ xicopy3 vbp msense vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=0.72 as=0.72 p
 xicopy4 vbp msense vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=0.72 as=1.3 pd=4.36 ps=8.65
 xiref vbp vcmref vssa vssa sky130_fd_pr__nfet_01v8 w=0.725 l=1 ad=0.2356 as=0.2356 pd=2.1 ps=2.1
 
-* integrating capacitor, 0.3 pF of MIM; puts the slow path's zero near 150 MHz (estimate)
+* integrating capacitor, 0.45 pF of MIM
+* At 0.3 pF the integrator followed the common-mode overshoot when the preamplifier left
+* saturation after a 1.95 V rail, pushed vbp 56 mV up and left the outputs at 0.78 V at the
+* next edge, where the StrongARM pair nearly turns off (first decision 1.5 ns after the edge,
+* ss, 1.5 V, 0 C, res and cap low, extracted core); 0.45 pF gave 0.96 ns there.
 * A MOS gate here sat near 0.39 V at ss, 1.5 V, 0 C, under its threshold, and gave half its value.
 * A larger capacitor leaves the square-law error of a 50 mV input in place for many
 * cycles after the input returns (77 mV at 4 pF, 33 mV at 0.5 pF, ss, 100 C).
 * On vdda, the fixed loads' source, so a supply step leaves their V_SG in place.
-xicap vbp vdda sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
+xicap vbp vdda sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
 .ends cmfb
