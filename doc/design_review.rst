@@ -213,3 +213,68 @@ These were met while the search logic, its flow and its benches were built. Each
      - bench gives no figure
      - The levels of the channel and of the model sit about the switching point that the bench's block run finds first.
      - ``model``; the planted fault ``tests/faults/divider_unit_length.patch`` (``ramp_latency`` 22 ns against 5 ns).
+
+Review of the drawn core, the trim search and the model
+-------------------------------------------------------
+
+The channel with its drawn core was measured outside its own benches (supply steps, loaded flags, mismatch on the common mode, an audit of the layout against its extraction), and the plan then gained supply-step rules, output stages, fingered schematics and a power-down. Rows G1 to G8 are faults of what was built, U1 to U5 faults of the revised plan. This issue covers G1 to G5, G8 and U1 to U4; G6, G7 and U5 belong to the trim DAC's redesign and the hysteresis mode.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - G1
+     - A 50 mV step of vdda in 1 ns moved the output common mode by up to 202 mV at ss, 1.5 V, 0 C, with a wrong decision, because the integrating MIM held vbp to vssa.
+     - breaks function
+     - The integrating MIM returns to vdda, the fixed loads' source, and the bias filter's capacitor stays on vssa, the mirrors' source. Start-up was run again.
+     - ``vdda_step`` at every corner (rows ``supply_step``, ``supply_step_delay``, stretch ``supply_step_cm``) at three clock positions, all five in ``make targets``; ``startup``; the planted fault ``tests/faults/integrator_on_vssa.patch``.
+   * - G2
+     - With 50 fF on the flags the delay reached 1.32 ns at ss, 1.5 V, 0 C.
+     - breaks delay with a real load
+     - An 8/4 inverter on each pin from the latch's opposite node, and every channel bench loads both pins with 50 fF. Two inverters on each StrongARM output ahead of the NAND gates were added later, for the hysteresis in the design notes.
+     - ``channel`` (row ``delay``) and every other channel bench, with 50 fF on each flag.
+   * - G3
+     - The drawn fingers fell in other model bins than the schematic's single devices.
+     - hides misses on every sub-block row
+     - Every drawn device is written as its fingers, one instance each, with the junctions as drawn, and ``layout/core.py`` draws one instance a finger and refuses junctions that differ from its own.
+     - ``headroom``, ``cmfb_loop``, ``noise`` and ``offset`` in sign-off, ``preamp_ac`` in ``make targets``, on the fingered schematics; LVS of the core.
+   * - G4
+     - A dummy of the pair's row took the whole tail diffusion in the extraction (80.9 um² more than drawn).
+     - distorts extracted figures
+     - The pair's dummies are devices of the schematic with gate and outer end on vssa, and a plain dummy lies wholly on its rail.
+     - A one-off comparison of the extraction's junction areas with the schematic's, per net (equal, 77.04 um² on the tail); the planted fault ``tests/faults/layout_dummy_gate.patch`` in ``signoff/core.toml``.
+   * - G5
+     - clk ran off the StrongARM's centre line, the sense and vcmc trunks beside one output each, and no tap ring surrounded the pair.
+     - weakens margin
+     - clk on the centre line, vcmc and sense as mirrored trunk pairs, a tap ring around the pair and the CMFB row.
+     - Systematic offset with mismatch off, schematic against extracted, before and after (design notes): the layout's share went from -0.33 to +0.054 mV.
+   * - G8
+     - Under mismatch the output common mode left its target by up to 58 mV.
+     - weakens margin
+     - The slow path's pair and reference at 0.7/1 and the midpoint mirror at L 0.5. Two larger slow paths were tried and broke the loop's margin or the reference's headroom (design notes).
+     - ``channel`` with 20 samples at tt (row ``output_cm_mismatch``), not met, listed in ``signoff/pending``.
+   * - U1
+     - In power-down the outputs floated up on leakage and drew 88 uA.
+     - breaks the standby row
+     - vbn, outmid and, through the load halves, the outputs go to vssa, vbp and vcmc go to vdda.
+     - ``powerdown`` (rows ``standby`` at tt and ``standby_hot`` at ff, 1.95 V, 100 C).
+   * - U2
+     - Wake-up through the filter and a reconnected divider took 150 to 300 ns, and a first right decision would have hidden it.
+     - breaks the wake-up row and hides the miss
+     - The divider stays connected, a timed boost and a filter bypass bring vbn back, and a sink switched from outmid pulls vbp down; wakeup_ns is the time after which every decision is right.
+     - ``powerdown`` (rows ``wakeup``, stretch ``wakeup_target``, ``powerdown_wrong``).
+   * - U3
+     - en low during a search would have finished it on a wrong code, and cal right after en would have voted on a settling channel.
+     - breaks calibration in use
+     - The search ignores cal for 48 clocks after en and rst_n, and en falling stops it, shows the code held before it and leaves done low.
+     - ``trim_logic`` (en falling after 1, 30 and 83 clocks, cal during the wake-up count); ``trim_flow`` run again.
+   * - U4
+     - Gating only flag would have left flag_n low through a power-down and raised flag at wake-up with no decision behind it.
+     - breaks the outputs, false flag
+     - The SR latch itself is cleared while en is low, and droop_n is held high at wake-up until the outputs are up.
+     - ``powerdown`` (row ``powerdown_flags``).

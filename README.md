@@ -30,13 +30,13 @@ The output common mode is held on `vcmref`, the gate voltage of two diode-connec
 
 The loop has two paths into the split PMOS loads:
 - The fast path is the pseudo-differential sense pair on `outp` and `outm`. Its current I_S is mirrored into `vcmc`, where a reference pair gated by `vcmref` sinks I_R and a vbn mirror sinks I_L0. The load-bias diode at `vcmc` (two units) carries I_L0 + I_R - I_S and drives the controlled part of each load (four units, 40 uA).
-- The slow path senses the midpoint of the differential load resistor, which is the linear average of the outputs, against one reference device on `vcmref`, and integrates the difference on a 0.3 pF MIM at `vbp`. `vbp` drives the fixed 60 uA part of each load.
+- The slow path senses the midpoint of the differential load resistor, which is the linear average of the outputs, against one reference device on `vcmref`, and integrates the difference on a 0.45 pF MIM at `vbp`. `vbp` drives the fixed 60 uA part of each load.
 
 At DC the integrator forces the true common mode onto `vcmref`, so the output conductance of the short PMOS devices and the square-law error of the sense pair drop out of the static error. The fast path settles the kickback of every clock edge within the half cycle. Sensing the midpoint also keeps the integrator right after a deep droop, when one output is cut off and the square-law pair reads the common mode far too high. `cmfb_loop` breaks each loop in turn (vcmc, then vbp) with the other closed, in both latch states, and reports the lowest margin over every downward unity crossing.
 
 ## SR latch and output stages
 
-The NAND SR latch holds each decision for the rest of the cycle. Each pin has its own inverter (8/4 um) driven from the latch's opposite node, so a route on flag or flag_n never loads the latch itself; every channel bench loads both pins with 50 fF. While en is low a 2 um device clears the latch, so flag is 0 and flag_n is 1 through a power-down, and a stray set pulse cannot raise flag.
+The NAND SR latch holds each decision for the rest of the cycle. Two inverters on each StrongARM output drive its NAND gates, so the gates load droop_n and clear_n alike whatever the latch holds; loaded straight, the gate about to flip held the previous decision against inputs of up to 0.66 mV. Each pin has its own inverter (8/4 um) driven from the latch's opposite node, so a route on flag or flag_n never loads the latch itself; every channel bench loads both pins with 50 fF. While en is low a 2 um device clears the latch, so flag is 0 and flag_n is 1 through a power-down, and a stray set pulse cannot raise flag.
 
 ## Power-down
 
@@ -146,7 +146,8 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 | `divider_unit_length.patch` | the last unit of the divider's top section typed 5.7 um long instead of 7.5 um | `ramp_latency`: the model's switching point moves 10.3 mV, and the latency goes from 3.3 to 22 ns |
 | `trimdac_short_units.patch` | the generator of the trim DAC types one unit sink too few in every bit | `trim_dnl`: 5.3 LSB at every corner |
 | `layout_dummy_gate.patch` (signoff/core.toml) | each dummy gate drawn on the net of the device beside it | LVS of the core |
-| `trim_stale_bits.patch` | a new search keeps the old code's bits | `trim_logic`: 107 failures |
+| `trim_stale_bits.patch` | a new search keeps the old code's bits | `trim_logic`: TRIMFAIL failures |
+| `integrator_on_vssa.patch` | the slow path's integrating MIM returned to vssa, so a vdda step lands on the fixed loads' V_SG | `supply_step`: INTEGFAIL |
 
 ## Tools
 
@@ -180,6 +181,7 @@ make check
 | `make drc`, `make lvs`, `make pex` | the core's DRC, LVS and C-only extraction (build/extracted/core.spice) |
 | `make wires` | writes the sub-block benches' wire loads (`spice/wires/`) from the extraction |
 | `make crossings` | each block's shortest bench at 22 corner crossings, written to doc/crossings.md |
+| `make targets` | the benches that print design targets only (channel with 10 fF more on the outputs, supply steps at five clock positions, divider, latch, preamplifier AC), at every corner, written to doc/targets.md |
 | `make datasheet` | writes doc/datasheet.md and its plots from the last `make signoff`, and fails when that run or the model bench's delay curve is missing |
 | `make rtl-test` | the trim search's Icarus bench around the model, outside sign-off |
 | `make flow` | the trim search through the stock OpenROAD flow into build/flow, outside sign-off |

@@ -256,7 +256,7 @@ clk now runs on the StrongARM's centre line, vcmc and sense each have a trunk on
 
 With the slow path's midpoint pair, its reference device and the midpoint mirror at 0.42/0.5, the sampled common mode at code 64 left its target by up to 58 mV over 20 samples (sigma 28 mV, trimdac bench), because these devices set the common mode at DC.
 
-Fix: they load only outmid and vbp, so they were sized for matching. The midpoint pair and the reference are 0.7/1 (threshold sigma 6 mV against 16 mV at 0.42/0.5), and the midpoint diode and copy are 8 and 4 fingers of 4/0.5. With equal widths the samples then sat at −22 to −7 mV at tt, because the latch's kick leaves the common mode sampled before the edge about 15 mV under the DC level, and mismatch took some past 30 mV. The reference is now 0.75 wide, 7% more current than a side of the pair, so the integrator holds outmid 11 to 21 mV above vcmref at DC and the samples centre on the target. The tracking diodes stay at 0.42/0.5: a wider diode at the same current would lower vcmref with it. The fixed loads became 8 fingers of 2/0.25 in the kit's 1 to 3 um bin, which hold vbp 31 mV above one 15 um device at ss, 1.5 V, 0 C and leave the reference device its headroom. The sampled common mode at ss, 1.5 V, 0 C rose from about 10 mV to 23.4 mV on the extracted core (channel bench), still inside its 30 mV row.
+Fix: they load only outmid and vbp, so they were sized for matching. The midpoint pair and the reference are 0.7/1 (threshold sigma 6 mV against 16 mV at 0.42/0.5), and the midpoint diode and copy are 8 and 4 fingers of 4/0.5. With equal widths the samples then sat at −22 to −7 mV at tt, because the latch's kick leaves the common mode sampled before the edge about 15 mV under the DC level, and mismatch took some past 30 mV. A reference 0.75 wide, 7% more current than a side of the pair, held outmid 11 to 21 mV above vcmref at DC and centred the samples at tt, but the full sign-off run of the integrated core then gave 32.1 mV at ss, 1.5 V, 100 C on nominal devices (row `output_cm`), because the latch's kick leaves the sampled common mode about 12 mV under the cycle's average at tt and ff and 7 to 13 mV over it at ss. The reference is now 0.725 wide, which puts the DC level 2 to 7 mV above vcmref at five corners (operating point of the sub-blocks) and gave 21.6 mV at ss, 1.5 V, 100 C and 11.7 mV at tt (`signoff sim ... channel`, extracted core). The tracking diodes stay at 0.42/0.5: a wider diode at the same current would lower vcmref with it. The fixed loads became 8 fingers of 2/0.25 in the kit's 1 to 3 um bin, which hold vbp 31 mV above one 15 um device at ss, 1.5 V, 0 C and leave the reference device its headroom. The sampled common mode at ss, 1.5 V, 0 C rose from about 10 mV to 23.4 mV on the extracted core (channel bench), still inside its 30 mV row.
 
 ## Power-down: standby through the controlled loads
 
@@ -277,3 +277,42 @@ At wake-up the outputs rise through the latch's input range in about a nanosecon
 ## Largest time step of the long transient benches
 
 With the supply-step and power-down benches and 20 mismatch samples of the channel, the sign-off rows would have passed the 30 minutes of CI. ngspice takes the print step as its largest step when none is given. A largest step of 50 ps in the channel, calibrate, yield, start-up, supply-step and power-down benches took the channel bench at ss, 1.5 V, 0 C from 55 s to 35 s, with its delay from 0.7377 to 0.7452 ns and its sampled common mode from 23.36 to 23.41 mV, and the calibrate bench from 87 to 56 s (`signoff sim` with the extracted core, before and after). The recovery benches and the model bench keep the 20 ps step, because their rows read a single decision's delay.
+
+## Common mode under mismatch: attempts
+
+The row `output_cm_mismatch` (every one of 20 samples within 30 mV at tt, 1.8 V, 27 C) is not met. The common mode's DC level under mismatch is set by the midpoint pair, the reference device and the midpoint mirror, and its sigma was 10.4 mV on the schematic and 11.5 mV on the extracted core over 60 samples (operating point with the clock low, the channel's own stimulus). The sample before the edge follows the DC level within about 1 mV of sigma.
+
+| attempt | result |
+|---|---|
+| midpoint pair and reference 0.7/1, reference 0.75 wide | 20 samples of the channel at 7.0 to 36.8 mV, 4 over 30 mV (sign-off run of the integrated core) |
+| midpoint pair and reference 2.8/1 | DC sigma 4.8 mV over 40 samples, but the slow loop's phase margin fell to 31 deg at tt and 21 deg at ss, 1.5 V, 0 C (`cmfb_loop`, row limit 55 deg), because the pair's gm grew |
+| midpoint pair and reference 1.4/2 | margin 69 and 58 deg, but the reference kept only 37 mV of headroom over vbp at ss, 1.5 V, 0 C (`headroom`, row limit 50 mV) |
+
+The pair's gm sets the slow loop's gain, and vbp sits at 0.34 V at ss, 1.5 V, 0 C, so neither more area at the same W/L nor a longer reference fits this slow path. The row stays in `signoff/pending` with the figure of the last sign-off run. A fix needs more room under vbp (wider fixed loads, which load the outputs) or a slow path whose gain does not follow the pair's gm.
+
+## SR latch holding its previous decision
+
+After this issue's output stages, the calibrate bench gave one wrong check decision at ss, 1.5 V, 0 C (three corners) and none that moved the flag at ff, 1.5 V, 100 C (`signoff run`, extracted core). The search itself ran as designed, but it dropped a bit whose input lay 0.13 mV on the clear side, because the latch kept its previous decision for several cycles.
+
+Cause: in a NAND SR latch, the gate whose output is about to flip has its other input high, so it has gain, and its 3 um input devices feed the output swing back into the one StrongARM output that must fall. The gate on the other side is held and has no gain, so the extra load is one-sided and favours the previous decision. Ramps of 0.02 mV a clock at code 64 showed hysteresis of 0.36 mV at tt, 0.37 mV at ss, 1.5 V, 0 C, 0.53 mV at ss, 1.5 V, 100 C and 0.66 mV at ff, 1.5 V, 100 C, against a trim step of 0.45 to 0.56 mV. A 20 ps time step gave the same result as 50 ps.
+
+Fix: two inverters on each StrongARM output ahead of the NAND gates (1/1 um, then 3/1.5 um), so the gates load droop_n and clear_n the same whatever the latch holds. On a copy, the hysteresis fell to 0.02 mV at ff, 1.5 V, 100 C and 0.15 mV at ss, 1.5 V, 0 C, and calibrate passed at all twelve corners (`signoff sim ... calibrate --samples 0`, extracted core). The two stages add about 0.1 ns to the delay (0.763 to 0.858 ns at ss, 1.5 V, 0 C, channel).
+
+## First decision after a high rail at ss, 1.5 V, 0 C
+
+recovery_high at ss, 1.5 V, 0 C with res and cap low and vtrip 1.95 V was 0.988 ns at the last landing. With this issue's slow path and SR latch, the first decision after the 1.95 V rail returned settled about 1.5 ns after the edge, after the clock had fallen (extracted core). When the preamplifier leaves saturation, the tail node must fall about 0.1 V before the other input device takes over, so both outputs rise and the common mode overshoots to 1.27 V. The integrator followed the overshoot, pushed vbp 56 mV up and left the outputs at 0.78 V at the next edge, where the StrongARM pair (threshold 0.75 V there) nearly turns off. The schematic core without wire loads gave 0.83 ns, and without the wire loads on vcmc and sense the extracted core gave 1.12 ns. The power-down hold is off around the edge.
+
+| attempt (extracted core, that corner) | first decision |
+|---|---|
+| slow path at its earlier sizes | 1.176 ns |
+| SR latch gates 2 um, set and clear devices 1 to 1.5 um, set PMOS 5 um | 1.45 to 1.51 ns |
+| StrongARM pair 4, 5, 6 and 7 um | 1.42, 1.29, 1.08 and 0.98 ns |
+| StrongARM pair as two fingers of 3.25 um a side | 1.236 ns, and the sampled common mode at ss, 1.5 V, 100 C rose from 21.6 to 34.1 mV, because the wider pair kicks harder |
+| vcmc and sense trunks one slot further apart | 5.7 against 7.3 fF between them, too little to matter |
+| integrating MIM 0.2, 0.45 and 0.6 pF | late, 0.964 and 0.852 ns |
+
+Fix: the integrating MIM is 0.45 pF (15 by 15 um), and the core grew from 46.81 to 49.56 um wide. The figure at that corner is 0.960 ns (`signoff sim ... recovery_high`). The larger capacitor lets the common mode after the +50 mV cycles of the channel bench settle more slowly: at ss, 1.5 V, 100 C the first alternating samples reach 28 mV against 22 mV before, while the steady ripple fell from 11 to 19 mV to 13 to 15 mV.
+
+## Supply-step reader and a late decision
+
+With the integrator capacitor returned to vssa (the planted fault), a decision at tt settled after the falling edge, and the supply-step reader stopped with an error instead of a figure, so the fault was not counted as caught. A decision that settles after the clock falls is lost by the SR latch, so the reader now counts it as a wrong decision with its settling time as the delay, as the yield reader counts such a seed a miss.
