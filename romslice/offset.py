@@ -116,6 +116,8 @@ class OffsetBench:
         self.period = clock_period
         self.stop = PERIODS * clock_period
         self.step = clock_period / 125
+        # largest internal step, as in the long transient benches: the print step would cap it
+        self.tmax = 50e-12
         self.log = []
         self.reason = None
 
@@ -155,7 +157,7 @@ class OffsetBench:
         errors += simulator.command(f"alter {self.source} dc={value:.12g}")
         if errors:
             return self._fail(value, errors[0])
-        errors = simulator.command(f"tran {self.step:.6g} {self.stop:.6g}")
+        errors = simulator.command(f"tran {self.step:.6g} {self.stop:.6g} 0 {self.tmax:.6g}")
         if errors:
             return self._fail(value, errors[0])
         if not simulator.current_plot().startswith("tran"):
