@@ -256,8 +256,8 @@ The channel with its drawn core was measured outside its own benches (supply ste
    * - G8
      - Under mismatch the output common mode left its target by up to 58 mV.
      - weakens margin
-     - The slow path's pair and reference at 0.7/1 and the midpoint mirror at L 0.5. Two larger slow paths were tried and broke the loop's margin or the reference's headroom (design notes).
-     - ``channel`` with 20 samples at tt (row ``output_cm_mismatch``), not met, listed in ``signoff/pending``.
+     - The slow path's pair at 0.7/1, its reference 0.725 wide so the sampled common mode is centred on its target, and the midpoint mirror at L 0.5. Two larger slow paths were tried and broke the loop's margin or the reference's headroom (design notes).
+     - ``channel`` with 20 samples at tt (row ``output_cm_mismatch``), met: CMMISMATCH over the 20 samples in the sign-off run named in the README.
    * - U1
      - In power-down the outputs floated up on leakage and drew 88 uA.
      - breaks the standby row
@@ -276,5 +276,5 @@ The channel with its drawn core was measured outside its own benches (supply ste
    * - U4
      - Gating only flag would have left flag_n low through a power-down and raised flag at wake-up with no decision behind it.
      - breaks the outputs, false flag
-     - The SR latch itself is cleared while en is low, and droop_n is held high at wake-up until the outputs are up.
+     - The SR latch itself is cleared while en is low, and droop_n is held high at wake-up until the outputs are up, by a 2 um PMOS that wins against the StrongARM at ff, 1.95 V, 0 C (1 um did not, design notes).
      - ``powerdown`` (row ``powerdown_flags``).

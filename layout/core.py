@@ -505,7 +505,7 @@ ROWS = [
     Row("loads", "p", 2, [fingers("xpreamp.xfixp", 8), *fingers("xpreamp.xctlp", 4), *fingers("xcmfb.xsdiode", 2),
                           "xcmfb.xldiode1", "xvcmcoff", "xcmfb.xldiode2", *fingers("xcmfb.xscopy", 2), *fingers("xpreamp.xctlm", 4), fingers("xpreamp.xfixm", 8)]),
     Row("latchn", "n", 4, ["xlatch.xlatchnp", "xlatch.xinp", fingers("xlatch.xtail", 2), "xlatch.xinm", "xlatch.xlatchnm"]),
-    Row("latchp", "p", 4, ["xhold", "xlatch.xresetdp", "xlatch.xresetp", "xlatch.xlatchpp", "xlatch.xlatchpm", "xlatch.xresetm", "xlatch.xresetdm", "xholddummy"]),
+    Row("latchp", "p", 4, [fingers("xhold", 2), "xlatch.xresetdp", "xlatch.xresetp", "xlatch.xlatchpp", "xlatch.xlatchpm", "xlatch.xresetm", "xlatch.xresetdm", fingers("xholddummy", 2)]),
     Row("cmfbp", "p", 4, [fingers("xcmfb.xtdiode", 5), fingers("xcmfb.xtcopy", 5), fingers("xcmfb.xmdiode", 8), fingers("xcmfb.xicopy", 4), "|",
                           "xvbpoff", "xkdetp", "|", "xeninvp", "xenbufp", "xholdinvp"]),
 ]

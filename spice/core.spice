@@ -36,11 +36,15 @@ xksink2 ksink vbn vssa vssa sky130_fd_pr__nfet_01v8 w=16 l=1 ad=2.88 as=2.88 pd=
 * At wake-up the outputs rise through the latch's input range in about a nanosecond. A rise inside
 * a clock-high phase gave a late set on the next cycle's input (ff, 1.5 V, 0 C and tt, 1.5 V,
 * 100 C, passives high). Held high, droop_n lets clear_n win every evaluation until the hold lets
-* go. W 2 beats the latch's pull-down through a whole evaluation at ff, 1.95 V, 0 C, where 1 um let
-* droop_n fall to 0.16 V against a 90 mV input and gave a set on the next cycle's input (1.56 V at 2 um).
+* go. Two fingers of 1 um share their drain on droop_n: twice the drive of one 1 um device, which
+* let droop_n fall to 0.16 V against a 90 mV input at ff, 1.95 V, 0 C and gave a set on the next
+* cycle's input, with the same drain junction, so the latch node is no slower. A single 2 um device
+* held droop_n but slowed the 1 mV check decisions at ss, 1.5 V, 0 C past the clock's fall.
 xholdinvp hold_n kdet vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1365 as=0.1365 pd=1.49 ps=1.49
 xholdinvn hold_n kdet vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1365 as=0.1365 pd=1.49 ps=1.49
-xhold droop_n hold_n vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.65 as=0.65 pd=4.65 ps=4.65
-* the same drain on clear_n, always off, so both latch nodes carry one load
-xholddummy clear_n vdda vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.65 as=0.65 pd=4.65 ps=4.65
+xhold1 droop_n hold_n vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.18 as=0.325 pd=1.36 ps=2.65
+xhold2 droop_n hold_n vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.18 as=0.325 pd=1.36 ps=2.65
+* the same drains on clear_n, always off, so both latch nodes carry one load
+xholddummy1 clear_n vdda vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.18 as=0.325 pd=1.36 ps=2.65
+xholddummy2 clear_n vdda vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.18 as=0.325 pd=1.36 ps=2.65
 .ends core

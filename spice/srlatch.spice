@@ -26,21 +26,27 @@ xbufresetn reset_n clear_b vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.4
 * Straight on droop_n and clear_n, 3 um gates took the StrongARM time constant from 166 to 208 ps
 * at ss, 1.5 V, 0 C (latch bench), while the channel delay there fell from 0.81 ns (2 um gates,
 * 6/3 stages) to 0.77 ns; the buffers now carry that load.
-* W 3 gives 165 uA into state, about 20 fF with the output stage's gate, so 90% in about 0.16 ns at ss 0 C (pfet tables, ss, L 0.15, VGS 1.5 gives 55 uA/um)
-xsetp state set_n vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* W 6 gives 330 uA into state, about 25 fF with the output stage's gate, so 90% in about 0.1 ns at ss 0 C
+* (pfet tables, ss, L 0.15, VGS 1.5 gives 55 uA/um). With 3 um, the first check decision after a
+* search, 1 mV from the calibration point, reached 90% 1.241 ns after the edge at ss, 1.5 V, 0 C with
+* the passives low, 9 ps before the clock falls; 4, 5 and 6 um gave 1.212, 1.197 and 1.185 ns
+* (calibrate bench, extracted core). Its set_n input comes from the buffer, so its switching level
+* matters little.
+xsetp state set_n vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * minimum, it only holds state high
 xsetholdp state state_n vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* W 3 against the 3 um PMOS keeps the switching level at 0.68 V at ss 0 C, as 2 against 2 did (nfet tables, ss, L 0.15, gm/ID 17 at VGS 0.8)
+* W 3, as first sized against a 3 um PMOS for a 0.68 V switching level at ss 0 C (nfet tables, ss, L 0.15, gm/ID 17 at VGS 0.8)
 xsetn set_stack set_n vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* W 2 speeds the fall of state, which the opposite output stage waits for (channel at ss, 1.5 V, 0 C
-* with 6/3 stages on 2 um gates: 0.81 ns, against 0.83 ns with W 1)
-xsetholdn state state_n set_stack vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* W 3 speeds the fall of state, which the opposite output stage waits for (channel at ss, 1.5 V, 0 C
+* with 6/3 stages on 2 um gates: 0.81 ns at W 2, against 0.83 ns with W 1; with the 6 um PMOS the
+* check decision above took 1.197 ns at W 3 against 1.212 ns at W 2 with a 5 and a 4 um PMOS)
+xsetholdn state state_n set_stack vssa sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * clear gate, state_n = NAND(clear_n, state), sized as the set gate
-xclearp state_n reset_n vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xclearp state_n reset_n vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xclearholdp state_n state vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xclearn clear_stack reset_n vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xclearholdn state_n state clear_stack vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xclearholdn state_n state clear_stack vssa sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * output stages, each from the opposite node, so flag = state and flag_n = state_n
 * W 8 and 4 drive 51 fF by 90% of the swing in about 0.2 ns at ss 0 C (pfet tables, ss, L 0.15, VGS 1.5 gives 55 uA/um).
@@ -56,8 +62,9 @@ xflagnn flag_n state vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.1
 * minimum inverter, en comes from vccd and only sets the clear
 xeninvp en_n en vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xeninvn en_n en vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* W 2 holds state low even against a full droop_n pulse through the 3 um set PMOS (ff, 1.95 V, 100 C)
-xclear state en_n vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* W 2 held state low against a full droop_n pulse through a 3 um set PMOS (ff, 1.95 V, 100 C), where
+* 1 um let flag rise to 1.96 V; W 4 keeps that ratio against the 6 um set PMOS
+xclear state en_n vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * wire load estimates
 cw_state state vssa 0.5f

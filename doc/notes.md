@@ -274,13 +274,19 @@ vbp then limited the wake-up: the integrator pulls it down from vdda with its ow
 
 At wake-up the outputs rise through the latch's input range in about a nanosecond. A rise inside a clock-high phase gave a late set on the next cycle's input at ff, 1.5 V, 0 C and tt, 1.5 V, 100 C with the passives high (powerdown bench). Fix: the detector also holds droop_n high until the outputs are up, so clear_n wins every evaluation until then. The hold PMOS is 1 um wide, because 0.42 um lost against the latch's pull-down at the start of evaluation at 1.5 V, and an equal device that is always off sits on clear_n so both latch nodes carry one load.
 
+## Power-down: hold on droop_n too weak at ff, 1.95 V, 0 C
+
+After the SR latch's buffers and the 0.45 pF integrator, the full sign-off run gave one flag error at ff, 1.95 V, 0 C with the passives high (powerdown bench, extracted core): 11 ns after en rose, the outputs rose through the StrongARM's input range inside a clock-high phase, and the latch set flag on the next cycle's input, which had already reached the preamplifier. The 1 um hold PMOS was on throughout, but against a 90 mV preamplifier output at 1.95 V the StrongARM pulled droop_n down to 0.16 V through it.
+
+Fix: the hold and its always-off twin on clear_n are 2 um. In a copy of that run's deck, droop_n then stayed above 1.56 V through the same evaluation (1.69 V at 3 um), and `signoff sim ... powerdown` at that corner gave no flag error and a wake-up of 13.5 ns. The extra 1 fF on each latch node moved the delay at ss, 1.5 V, 0 C with the passives low from 0.884 to 0.901 ns (`signoff sim ... channel --samples 0`, extracted core).
+
 ## Largest time step of the long transient benches
 
 With the supply-step and power-down benches and 20 mismatch samples of the channel, the sign-off rows would have passed the 30 minutes of CI. ngspice takes the print step as its largest step when none is given. A largest step of 50 ps in the channel, calibrate, yield, start-up, supply-step and power-down benches took the channel bench at ss, 1.5 V, 0 C from 55 s to 35 s, with its delay from 0.7377 to 0.7452 ns and its sampled common mode from 23.36 to 23.41 mV, and the calibrate bench from 87 to 56 s (`signoff sim` with the extracted core, before and after). The recovery benches and the model bench keep the 20 ps step, because their rows read a single decision's delay.
 
 ## Common mode under mismatch: attempts
 
-The row `output_cm_mismatch` (every one of 20 samples within 30 mV at tt, 1.8 V, 27 C) is not met. The common mode's DC level under mismatch is set by the midpoint pair, the reference device and the midpoint mirror, and its sigma was 10.4 mV on the schematic and 11.5 mV on the extracted core over 60 samples (operating point with the clock low, the channel's own stimulus). The sample before the edge follows the DC level within about 1 mV of sigma.
+The row `output_cm_mismatch` (every one of 20 samples within 30 mV at tt, 1.8 V, 27 C) is met by the final netlist (20 samples at 8.7 to 22.6 mV, `signoff sim ... channel --samples 20` on the extracted core), but not reliably. The common mode's DC level under mismatch is set by the midpoint pair, the reference device and the midpoint mirror, and its sigma was 10.4 mV on the schematic and 11.5 mV on the extracted core over 60 samples (operating point with the clock low, the channel's own stimulus). The sample before the edge follows the DC level within about 1 mV of sigma.
 
 | attempt | result |
 |---|---|
@@ -288,7 +294,9 @@ The row `output_cm_mismatch` (every one of 20 samples within 30 mV at tt, 1.8 V,
 | midpoint pair and reference 2.8/1 | DC sigma 4.8 mV over 40 samples, but the slow loop's phase margin fell to 31 deg at tt and 21 deg at ss, 1.5 V, 0 C (`cmfb_loop`, row limit 55 deg), because the pair's gm grew |
 | midpoint pair and reference 1.4/2 | margin 69 and 58 deg, but the reference kept only 37 mV of headroom over vbp at ss, 1.5 V, 0 C (`headroom`, row limit 50 mV) |
 
-The pair's gm sets the slow loop's gain, and vbp sits at 0.34 V at ss, 1.5 V, 0 C, so neither more area at the same W/L nor a longer reference fits this slow path. The row stays in `signoff/pending` with the figure of the last sign-off run. A fix needs more room under vbp (wider fixed loads, which load the outputs) or a slow path whose gain does not follow the pair's gm.
+| midpoint pair 0.7/1, reference 0.725 wide, fixed loads as 8 fingers of 2/0.25 | 20 samples at 5.9 to 24.8 mV in the full sign-off run with the SR latch's buffers and the 0.45 pF integrator; 5.6 to 32.3 mV, 2 over 30 mV, in the next (CI in a clean clone of b1869be), whose only change of the channel was the latch's hold on droop_n |
+
+The pair's gm sets the slow loop's gain, and vbp sits at 0.34 V at ss, 1.5 V, 0 C, so neither more area at the same W/L nor a longer reference fits this slow path. Centring the samples (the reference 0.725 wide puts the DC level a few mV above vcmref, which offsets the latch's kick) brought one run inside the row, but with a sigma of about 11 mV a sample beyond 30 mV comes about once in ten, and which devices take which draw changes whenever the netlist does: a change to the hold devices of the StrongARM, which do not touch the common mode, moved the worst of the 20 samples from 24.8 to 32.3 mV. The row passes with the final netlist's draws, and a change of the netlist may take it over again. A fix needs more room under vbp (wider fixed loads, which load the outputs) or a slow path whose gain does not follow the pair's gm, and belongs with the trim DAC's redesign, which changes the load on the outputs.
 
 ## SR latch holding its previous decision
 
