@@ -236,7 +236,7 @@ The channel with its drawn core was measured outside its own benches (supply ste
    * - G2
      - With 50 fF on the flags the delay reached 1.32 ns at ss, 1.5 V, 0 C.
      - breaks delay with a real load
-     - An 8/4 inverter on each pin from the latch's opposite node, and every channel bench loads both pins with 50 fF. Two inverters on each StrongARM output ahead of the NAND gates were added later, for the hysteresis in the design notes.
+     - An 8/4 inverter on each pin from the latch's opposite node, and every channel bench loads both pins with 50 fF. Two inverters on each StrongARM output ahead of the NAND gates were added later, for the hysteresis in the design notes, and the NAND gates' pull-ups grew to 6 um so a decision 1 mV from the calibration point still reaches both pins before the clock falls.
      - ``channel`` (row ``delay``) and every other channel bench, with 50 fF on each flag.
    * - G3
      - The drawn fingers fell in other model bins than the schematic's single devices.
@@ -257,7 +257,7 @@ The channel with its drawn core was measured outside its own benches (supply ste
      - Under mismatch the output common mode left its target by up to 58 mV.
      - weakens margin
      - The slow path's pair at 0.7/1, its reference 0.725 wide so the sampled common mode is centred on its target, and the midpoint mirror at L 0.5. Two larger slow paths were tried and broke the loop's margin or the reference's headroom (design notes).
-     - ``channel`` with 20 samples at tt (row ``output_cm_mismatch``), met: CMMISMATCH over the 20 samples in the sign-off run named in the README.
+     - ``channel`` with 20 samples at tt (row ``output_cm_mismatch``), met at 8.7 to 22.6 mV over the 20 samples in the CI run of 05f4534 (extracted core), near its limit because of the spread (design notes).
    * - U1
      - In power-down the outputs floated up on leakage and drew 88 uA.
      - breaks the standby row
@@ -276,5 +276,5 @@ The channel with its drawn core was measured outside its own benches (supply ste
    * - U4
      - Gating only flag would have left flag_n low through a power-down and raised flag at wake-up with no decision behind it.
      - breaks the outputs, false flag
-     - The SR latch itself is cleared while en is low, and droop_n is held high at wake-up until the outputs are up, by a 2 um PMOS that wins against the StrongARM at ff, 1.95 V, 0 C (1 um did not, design notes).
+     - The SR latch itself is cleared while en is low, and droop_n is held high at wake-up until the outputs are up, by two 1 um PMOS fingers that win against the StrongARM at ff, 1.95 V, 0 C (one 1 um device did not, design notes).
      - ``powerdown`` (row ``powerdown_flags``).

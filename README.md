@@ -36,11 +36,11 @@ At DC the integrator forces the true common mode onto `vcmref`, so the output co
 
 ## SR latch and output stages
 
-The NAND SR latch holds each decision for the rest of the cycle. Two inverters on each StrongARM output drive its NAND gates, so the gates load droop_n and clear_n alike whatever the latch holds; loaded straight, the gate about to flip held the previous decision against inputs of up to 0.66 mV. Each pin has its own inverter (8/4 um) driven from the latch's opposite node, so a route on flag or flag_n never loads the latch itself; every channel bench loads both pins with 50 fF. While en is low a 2 um device clears the latch, so flag is 0 and flag_n is 1 through a power-down, and a stray set pulse cannot raise flag.
+The NAND SR latch holds each decision for the rest of the cycle. Two inverters on each StrongARM output drive its NAND gates, so the gates load droop_n and clear_n alike whatever the latch holds; loaded straight, the gate about to flip held the previous decision against inputs of up to 0.66 mV. The NAND gates' 6 um pull-ups and 3 um hold devices let a decision 1 mV from the calibration point reach both pins before the clock falls at ss, 1.5 V, 0 C, where flag rising waits for two NAND transitions. Each pin has its own inverter (8/4 um) driven from the latch's opposite node, so a route on flag or flag_n never loads the latch itself; every channel bench loads both pins with 50 fF. While en is low a 4 um device clears the latch, so flag is 0 and flag_n is 1 through a power-down, and a stray set pulse cannot raise flag.
 
 ## Power-down
 
-`en` (vccd levels) runs the channel when high. When it falls, vbn is pulled to vssa, so the tail, the sinks, the tracking feed and the trim DAC stop; outmid is pulled to vssa, which takes outp and outm down through the load halves; vbp and vcmc are pulled to vdda, so no node floats on leakage; and the SR latch is cleared. The divider stays connected, so the tap needs no resettling. At wake-up a boost current into the bias diode and a bypass of the bias filter, each ended by its own RC section from en, bring vbn back within tens of nanoseconds, and a sink switched by a detector on outmid pulls vbp down until the outputs are near vcmref. The same detector holds droop_n high until then, so no late set reaches the flag. The `powerdown` bench lowers en while a droop is flagged, keeps it low for 200 ns with the clock running and ibias stopped, then raises it with ibias and runs the alternating ±10 mV input.
+`en` (vccd levels) runs the channel when high. When it falls, vbn is pulled to vssa, so the tail, the sinks, the tracking feed and the trim DAC stop; outmid is pulled to vssa, which takes outp and outm down through the load halves; vbp and vcmc are pulled to vdda, so no node floats on leakage; and the SR latch is cleared. The divider stays connected, so the tap needs no resettling. At wake-up a boost current into the bias diode and a bypass of the bias filter, each ended by its own RC section from en, bring vbn back within tens of nanoseconds, and a sink switched by a detector on outmid pulls vbp down until the outputs are near vcmref. The same detector holds droop_n high until then, through two 1 um PMOS fingers that share their drain, so no late set reaches the flag. The `powerdown` bench lowers en while a droop is flagged, keeps it low for 200 ns with the clock running and ibias stopped, then raises it with ibias and runs the alternating ±10 mV input.
 
 ## Supply steps
 
@@ -96,46 +96,55 @@ The model bench (`python3 -m romslice.model_bench`) takes the parameters at its 
 
 ## Results
 
-The figures below are from the `signoff run signoff/romslice.toml` of `bash .ci/run` in a clean clone of commit fbc437b, with the core extracted from its layout (C only) and the divider, reference filter, bias, trim DAC and SR latch as schematics with junction areas and estimated wire loads. The run covers the five locked corners and seven crossings kept as corners (tt, 1.8 V, 27 C and tt, 1.5 V, 100 C, ff, 1.5 V, 0 and 100 C and ff, 1.95 V, 0 C, each with res and cap high and vtrip 1.95 V; ss, 1.5 V, 0 C with res and cap high at vtrip 1.75 V and low at vtrip 1.95 V). Rows built on the core's sub-blocks (cmfb_loop, headroom, preamp_ac, noise, rail_step, trimdac, latch) run those sub-blocks as schematics with the extraction's wire loads. The model rows come from the behavioural model in Icarus, with its parameters from the channel on the extracted core at the same corner, and the trim search's timing from its routed netlist. `signoff run signoff/core.toml` holds the drawn core to zero DRC errors in KLayout and Magic, an LVS match and its own delay row. Both configurations ended SIGNOFF PASS, and all four planted faults were caught. `doc/datasheet.md` gives every row with its corner, from the same run.
+The figures below are from the `signoff run signoff/romslice.toml` of `bash .ci/run` in a clean clone of commit 05f4534 with an empty HOME, with the core extracted from its layout (C only) and the divider, reference filter, bias, trim DAC and SR latch as schematics with junction areas and estimated wire loads, and 50 fF on flag and on flag_n in every channel bench. The run covers the five locked corners and seven crossings kept as corners (tt, 1.8 V, 27 C and tt, 1.5 V, 100 C, ff, 1.5 V, 0 and 100 C and ff, 1.95 V, 0 C, each with res and cap high and vtrip 1.95 V; ss, 1.5 V, 0 C with res and cap high at vtrip 1.75 V and low at vtrip 1.95 V). Rows built on the core's sub-blocks (cmfb_loop, headroom, noise, rail_step, trimdac) run those sub-blocks as fingered schematics with the extraction's wire loads. The model rows come from the behavioural model in Icarus, with its parameters from the channel on the extracted core at the same corner, and the trim search's timing from its routed netlist. `signoff run signoff/core.toml` holds the drawn core to zero DRC errors in KLayout and Magic, an LVS match and its own delay row (`core_delay`, 0.221 ns at most 1 ns, at ss, 1.5 V, 0 C with the passives low). Both configurations ended SIGNOFF PASS, and all five planted faults were caught. `doc/datasheet.md` gives every row with its corner and the run's time stamp, from the same run.
 
-| row | limit | worst | netlist | where |
-|---|---|---|---|---|
-| wrong decisions, 100 clocks at +-10 mV | 0 | 0 | extracted core | every corner |
-| delay at 10 mV | 1.2 ns | 0.654 ns | extracted core | ss, 1.5 V, 0 C, res and cap low, vtrip 1.95 V |
-| offset sigma, 40 seeds at 1.5 V, untrimmed | 6 mV | 3.64 mV | schematic | tt, 1.5 V, 27 C |
-| yield at +-20 mV, 40 seeds | 1 of 40 | 0 of 40 | extracted core | ss_1v50_0c |
-| CMFB phase margin | 55 deg | 77.8 deg | schematic with extracted wire loads | ss, 1.5 V, 0 C, res and cap low, vtrip 1.95 V |
-| output common mode from target | 30 mV | 17.1 mV | extracted core | tt_1v80_27c |
-| input-referred noise (estimate) | 1 mV rms | 0.32 mV rms | schematic with extracted wire loads | ff_1v95_0c at 100 C |
-| current from both rails | 0.9 mA | 0.496 mA | extracted core | tt_1v80_27c |
-| trim search from vccd, searching and once done (flow's power report, no row) | | 0.59 mA and 35.5 uA | routed logic | tt, 1.8 V, 25 C, 400 MHz |
-| start-up settling | 200 ns | 20.5 ns | extracted core | ss_1v50_100c |
-| model against transistors at 2, 10 and 50 mV | 15% | 3.68% | model | ss_1v50_0c |
-| detection latency over a 1 mV/ns droop ramp | 5 ns | 3.40 ns | model | ss_1v50_100c |
-| calibration: wrong decisions 1 mV either side after the search | 0 | 0 | extracted core | every corner (final codes 56 to 58) |
-| residual after the search: wrong decisions at 1 mV, 40 seeds at 1.5 V | 0 | 0 | extracted core | tt, 1.5 V, 27 C (codes 42 to 72) |
-| trim search bench, failures | 0 | 0 | model | Icarus |
-| trim search outputs unknown after reset | 0 | 0 | model | Icarus |
-| trim search setup slack, 2.5 ns, 5% derate | 0 ns | 0.246 ns | routed logic | ss, 1.60 V, -40 C |
-| trim search hold slack | 0 ns | 0.136 ns | routed logic | ff, 1.95 V, -40 C |
-| trim search routing and DRC violations | 0 | 0 | routed logic | |
-| recovery from 0.7 vtrip, first decision | right within 1.2 ns | right, 0.607 ns | extracted core | ss, 1.5 V, 0 C, low, 1.95 V |
-| recovery from a 1.95 V rail at vtrip 1.6 V | right within 1.2 ns | right, 0.988 ns | extracted core | ss, 1.5 V, 0 C, low, 1.95 V |
-| output common mode over vcmref shift | 0.9 to 1.1 | 0.98 to 1.03 | schematic with extracted wire loads | every corner |
-| tap lag on a 100 mV/ns rail edge | 100 ps | -4.63 ps (a lead) | schematic with extracted wire loads | ff, 1.5 V, 100 C, high, 1.95 V |
-| headroom of every preamplifier and CMFB device | 50 mV | 57.1 mV | schematic with extracted wire loads | ss, 1.5 V, 0 C, low, 1.95 V |
-| trim step at the preamplifier input | 0.7 mV | 0.564 mV | schematic with extracted wire loads | ff, 1.5 V, 100 C, high, 1.95 V |
-| trim reach either way | 25 mV | 26.1 mV | schematic with extracted wire loads | ss, 1.5 V, 0 C, low, 1.95 V |
-| trim DNL | 0.5 LSB | 0.068 LSB | schematic with extracted wire loads | ss_1v50_100c |
-| trim DAC current | 60 uA | 55.8 uA | schematic | ff, 1.95 V, 0 C, high, 1.95 V |
-| trim DAC load on each output | 4 fF | 3.82 fF | schematic | ss_1v50_100c |
-| core delay, clock to droop_n or clear_n at 10 mV (signoff/core.toml) | 1.0 ns | 0.215 ns | extracted core | ss, 1.5 V, 0 C, low, 1.95 V |
+| row | worst, limit and where | netlist | status |
+|---|---|---|---|
+| `function_typical` | 0 decisions (at most 0) at tt_1v80_27c | extracted core | pass |
+| `function` | 0 decisions (at most 0) at tt_1v80_27c; 12 values from 0 to 0 | extracted core | pass |
+| `delay` | 0.837211 ns (at most 1.2) at ss_1v50_0c_low_1v95; 12 values from 0.45284 to 0.83721 | extracted core | pass |
+| `offset_sigma` | 3.322623 mV (at most 6) at tt_1v80_27c vdd=1.5, sigma of 40 samples | schematic | pass |
+| `yield` | 0 share of seeds (at most 0.025) at ss_1v50_0c, mean of 40 samples | extracted core | pass |
+| `cmfb_phase_margin` | 70.5472 deg (at least 55) at ss_1v50_0c_low_1v95; 12 values from 70.547 to 82.133 | schematic with extracted wire loads | pass |
+| `output_cm` | 28.4098 mV (at most 30) at ss_1v50_100c; 12 values from 5.1492 to 28.41 | extracted core | pass |
+| `noise` | 0.3117373 mV rms (at most 1) at ff_1v95_0c temp=100; 12 values from 0.2564 to 0.31174 | schematic with extracted wire loads | pass |
+| `current` | 0.574077 mA (at most 0.9) at tt_1v80_27c | extracted core | pass |
+| `startup` | 50.4742 ns (at most 200) at ss_1v50_100c; 12 values from 12.948 to 50.474 | extracted core | pass |
+| `model_agreement` | 3.02249 % (at most 15) at ss_1v50_0c; 3 values from 1.8252 to 3.0225 | model | pass |
+| `calibration` | 0 decisions (at most 0) at tt_1v80_27c; 12 values from 0 to 0 | extracted core | pass |
+| `trim_logic` | 0 failures (at most 0) at tt_1v80_27c | model | pass |
+| `trim_reset` | 0 outputs (at most 0) at tt_1v80_27c | model | pass |
+| `trim_setup_slack` | 0.1206 ns (at least 0) at tt_1v80_27c | routed logic | pass |
+| `trim_hold_slack` | 0.113 ns (at least 0) at tt_1v80_27c | routed logic | pass |
+| `trim_route` | 0 violations (at most 0) at tt_1v80_27c | routed logic | pass |
+| `recovery` | 0 decisions (at most 0) at tt_1v80_27c; 12 values from 0 to 0 | extracted core | pass |
+| `recovery_delay` | 0.76633 ns (at most 1.2) at ss_1v50_0c_low_1v95; 12 values from 0.40036 to 0.76633 | extracted core | pass |
+| `recovery_high` | 0 decisions (at most 0) at tt_1v80_27c; 12 values from 0 to 0 | extracted core | pass |
+| `recovery_high_delay` | 0.914497 ns (at most 1.2) at ss_1v50_0c_low_1v95; 12 values from 0.43205 to 0.9145 | extracted core | pass |
+| `cmfb_track` | 1.032145 V/V (at least 0.9, at most 1.1) at ff_1v95_0c_high_1v95; 12 values from 0.99704 to 1.0321 | schematic with extracted wire loads | pass |
+| `rail_step` | -4.675 ps (at least -100, at most 100) at tt_1v50_100c_high_1v95; 12 values from -4.675 to 0.326 | schematic with extracted wire loads | pass |
+| `trim_step` | 0.5737601 mV (at most 0.7) at ss_1v50_100c; 12 values from 0.4468 to 0.57376 | schematic with extracted wire loads | pass |
+| `trim_range` | 26.78984 mV (at least 25) at ss_1v50_0c_low_1v95; 12 values from 26.79 to 34.698 | schematic with extracted wire loads | pass |
+| `trim_dnl` | 0.07383465 LSB (at most 0.5) at ss_1v50_0c_low_1v95; 12 values from 0.04129 to 0.073835 | schematic with extracted wire loads | pass |
+| `trim_current` | 55.83946 uA (at most 60) at ff_1v95_0c; 12 values from 50.004 to 55.839 | schematic | pass |
+| `trim_load` | 3.779854 fF (at most 4) at ss_1v50_100c; 12 values from 3.1888 to 3.7799 | schematic | pass |
+| `headroom` | 57.46247 mV (at least 50) at ss_1v50_0c; 12 values from 57.462 to 259.31 | schematic with extracted wire loads | pass |
+| `ramp_latency` | 3.53918 ns (at most 5) at ss_1v50_100c; 3 values from 3.3492 to 3.5392 | model | pass |
+| `trim_residual` | 0 decisions (at most 0) at tt_1v80_27c vdd=1.5 sample 1; 40 values from 0 to 0 | extracted core | pass |
+| `supply_step` | 0 decisions (at most 0) at tt_1v80_27c; 12 values from 0 to 0 | extracted core | pass |
+| `supply_step_delay` | 0.926496 ns (at most 1.2) at ss_1v50_0c_low_1v95; 12 values from 0.50927 to 0.9265 | extracted core | pass |
+| `output_cm_mismatch` | 22.6475 mV (at most 30) at tt_1v80_27c sample 16; 20 values from 8.6928 to 22.648 | extracted core | pass |
+| `standby` | 0.475749 uA (at most 1) at tt_1v80_27c | extracted core | pass |
+| `standby_hot` | 2.99893 uA (at most 10) at ff_1v50_100c vdd=1.95 | extracted core | pass |
+| `powerdown_flags` | 0 errors (at most 0) at tt_1v80_27c; 12 values from 0 to 0 | extracted core | pass |
+| `wakeup` | 48.4902 ns (at most 100) at ss_1v50_0c_low_1v95; 12 values from 13.489 to 48.49 | extracted core | pass |
+| `powerdown_wrong` | 0 decisions (at most 0) at tt_1v80_27c; 12 values from 0 to 0 | extracted core | pass |
 
-The delay row is the specification's headline figure, stated on the extracted core. Its design target of 0.9 ns at ss, 1.5 V, 0 C is met (0.634 ns there), and so is the output common-mode target of 20 mV with 10 fF more on each output (13.3 mV, stretch row `output_cm_loaded`). The untrimmed offset sigma of 3.64 mV meets its design target of 5.0 mV and misses the 3 mV stretch. After the trim search every one of the 40 seeds decides right 1 mV either side of its calibration point.
+The delay row is the specification's headline figure, stated on the extracted core with 50 fF on each flag. Its design target of 0.9 ns at ss, 1.5 V, 100 C (stretch row `delay_stretch`) is met at 0.748 ns. The untrimmed offset sigma of 3.32 mV meets its design target of 5.0 mV and misses the 3 mV stretch. After the trim search every one of the 40 seeds decides right 1 mV either side of its calibration point. In power-down the channel draws 0.48 uA from vdda at tt, 1.8 V, 27 C and 3.0 uA at ff, 1.95 V, 100 C, and wakes within 13.5 to 48.5 ns of en rising (design target 50 ns). Through a 50 mV vdda step in 1 ns no decision is wrong and the delay stays under 0.93 ns, but the common mode sampled before the edge reaches 31.0 to 39.9 mV from its target (stretch row `supply_step_cm`, design target 30 mV). Over 20 mismatch samples at tt the sampled common mode stays within 8.7 to 22.6 mV of its target; the design notes explain why this row sits near its limit.
 
-The trim search draws more from vccd than the plan's 0.25 mA while it runs, because the routed logic has 42 flip-flops where the plan counted about 22, and once done its clock gate's own clock pin still switches at 400 MHz where the plan expected leakage. A search lasts 210 ns, and the figure once done is the flow's report, which also counts the stopped gated net (finding B3 of `doc/design_review.rst`).
+The trim search draws more from vccd than the plan's 0.25 mA while it runs, because the routed logic has more flip-flops than the plan counted, and once done its clock gate's own clock pin still switches at 400 MHz where the plan expected leakage (finding B3 of `doc/design_review.rst`).
 
-Stretch rows and design targets that are missed are printed by the run and listed in `signoff/pending`: the preamplifier gain is 5.4 to 8.2 against 6 to 8, its bandwidth 468 MHz against 500 MHz at ss, 1.5 V, 100 C, its input capacitance 123 to 143 fF against the first cut's 30 fF (the compensated divider is sized for it), and the StrongARM time constant 167 ps against 150 ps at ss, 1.5 V, 0 C. The corner crossings outside CI are in `doc/crossings.md`.
+Stretch rows and design targets that are missed are printed by the run and listed in `signoff/pending`, with the figures of `make targets` (doc/targets.md) for the benches that print only design targets. The corner crossings outside CI are in `doc/crossings.md`.
 
 ## Planted faults
 
@@ -146,8 +155,8 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 | `divider_unit_length.patch` | the last unit of the divider's top section typed 5.7 um long instead of 7.5 um | `ramp_latency`: the model's switching point moves 10.3 mV, and the latency goes from 3.3 to 22 ns |
 | `trimdac_short_units.patch` | the generator of the trim DAC types one unit sink too few in every bit | `trim_dnl`: 5.3 LSB at every corner |
 | `layout_dummy_gate.patch` (signoff/core.toml) | each dummy gate drawn on the net of the device beside it | LVS of the core |
-| `trim_stale_bits.patch` | a new search keeps the old code's bits | `trim_logic`: TRIMFAIL failures |
-| `integrator_on_vssa.patch` | the slow path's integrating MIM returned to vssa, so a vdda step lands on the fixed loads' V_SG | `supply_step`: INTEGFAIL |
+| `trim_stale_bits.patch` | a new search keeps the old code's bits | `trim_logic`: 144 failures |
+| `integrator_on_vssa.patch` | the slow path's integrating MIM returned to vssa, so a vdda step lands on the fixed loads' V_SG | `supply_step`: a wrong decision at 8 of the 12 corners |
 
 ## Tools
 
@@ -186,7 +195,7 @@ make check
 | `make rtl-test` | the trim search's Icarus bench around the model, outside sign-off |
 | `make flow` | the trim search through the stock OpenROAD flow into build/flow, outside sign-off |
 
-Measured on this machine (8 cores): a 100-clock channel run on the schematic with the trim DAC (`make sim CORNER=ss VDD=1.5 TEMP=100`) took 35 s. The whole CI run (`bash .ci/run` in a fresh clone of fbc437b with an empty HOME, setup included) took 23 min 32 s, of which the rows of `signoff/romslice.toml` took 18 min 39 s and its planted faults 3 min 42 s, and `signoff/core.toml` about a minute. In that clone, `make datasheet`, `make tables`, `make drc`, `make lvs`, `make pex` and `make mc SEEDS=2` each ran without error after the CI run.
+Measured on this machine (8 cores): the whole CI run (`bash .ci/run` in a clean clone of 05f4534 with an empty HOME, setup included) took 62 min 16 s, of which the rows of `signoff/romslice.toml` took 50 min 52 s and its planted faults 9 min 1 s, and `signoff/core.toml` about 2 minutes. That is over the 30 minutes that the issue allows; the design notes (Run time of CI) give the cause and what was tried, and `signoff/pending` lists it. In that clone, `make datasheet` ran without error after the CI run.
 
 ## Layout of the repository
 

@@ -239,7 +239,7 @@ With a 1 um clear device, a 0.5 ns droop_n pulse while en was low raised flag to
 
 ## Supply steps
 
-With the integrator MIM on vssa, a 50 mV vdda step in 1 ns put the sampled common mode 196 mV off at ss, 1.5 V, 0 C, with 4 wrong decisions and 1.25 ns of delay (vdda_step, extracted core, the planted fault's patch). With the MIM on vdda there are no wrong decisions and the delay stays under 0.94 ns at every corner. The common mode sampled just after a downward vdda ramp still reaches 28 to 39 mV against the 30 mV design target, and recovers within about two cycles. That stretch row (`supply_step_cm`) is listed in `signoff/pending`.
+With the integrator MIM on vssa, a 50 mV vdda step in 1 ns put the sampled common mode 196 mV off at ss, 1.5 V, 0 C, with 4 wrong decisions and 1.25 ns of delay (vdda_step, extracted core, the planted fault's patch). With the MIM on vdda there are no wrong decisions and the delay stays under 0.93 ns at every corner (CI run of 05f4534, extracted core). The common mode sampled just after a downward vdda ramp still reaches 31.0 to 39.9 mV against the 30 mV design target, and recovers within about two cycles. That stretch row (`supply_step_cm`) is listed in `signoff/pending`.
 
 ## Drawn core: dummies, clock trunk, mirrored trunks, tap ring
 
@@ -278,7 +278,23 @@ At wake-up the outputs rise through the latch's input range in about a nanosecon
 
 After the SR latch's buffers and the 0.45 pF integrator, the full sign-off run gave one flag error at ff, 1.95 V, 0 C with the passives high (powerdown bench, extracted core): 11 ns after en rose, the outputs rose through the StrongARM's input range inside a clock-high phase, and the latch set flag on the next cycle's input, which had already reached the preamplifier. The 1 um hold PMOS was on throughout, but against a 90 mV preamplifier output at 1.95 V the StrongARM pulled droop_n down to 0.16 V through it.
 
-Fix: the hold and its always-off twin on clear_n are 2 um. In a copy of that run's deck, droop_n then stayed above 1.56 V through the same evaluation (1.69 V at 3 um), and `signoff sim ... powerdown` at that corner gave no flag error and a wake-up of 13.5 ns. The extra 1 fF on each latch node moved the delay at ss, 1.5 V, 0 C with the passives low from 0.884 to 0.901 ns (`signoff sim ... channel --samples 0`, extracted core).
+Fix: the hold and its always-off twin on clear_n have twice the width. In a copy of that run's deck, a 2 um hold kept droop_n above 1.56 V through the same evaluation (1.69 V at 3 um), and `signoff sim ... powerdown` at that corner gave no flag error and a wake-up of 13.5 ns. Drawn as one 2 um device, the hold added about 1 fF to each latch node: the delay at ss, 1.5 V, 0 C with the passives low went from 0.884 to 0.901 ns (`signoff sim ... channel --samples 0`, extracted core), and the CI run of b1869be gave one wrong check decision in the calibrate bench there (next section). The hold is now two 1 um fingers that share their drain on droop_n, so its drain junction is that of the old 1 um device (0.36 against 0.325 um²), with the same result at ff, 1.95 V, 0 C.
+
+## Check decisions 1 mV from the calibration point at ss, 1.5 V, 0 C
+
+The calibrate bench reads each check decision at the clock's fall, 1.25 ns after the edge, and needs both flags within 10% of their rails. At ss, 1.5 V, 0 C with the passives low, the first check decision after the search (1 mV below the calibration point, flag rising) reached 90% 1.225 ns after its edge in the full sign-off run before the hold change, 1.257 ns with the 2 um hold (one wrong decision, CI in a clean clone of b1869be) and 1.241 ns with the two-finger hold. Flag rising waits for two NAND transitions, state rising through the 3 um set PMOS into about 25 fF and then state_n falling through the 2 um hold NMOS and its stack.
+
+| SR latch change (calibrate at that corner, extracted core) | first check decision |
+|---|---|
+| none (3 um NAND PMOS, 2 um hold NMOS, buffers 1/1 and 3/1.5) | 1.241 ns |
+| first buffer 0.7/0.7; 0.5/0.5 with the second 2/1; 0.7/0.7 with the second 2/1 | a wrong decision; a wrong decision; 1.237 ns |
+| hold NMOS 3 um | 1.246 ns |
+| NAND PMOS 4 um and hold NMOS 3 um; the same with the second buffer 4/2 | 1.212 and 1.233 ns |
+| NAND PMOS 4 um, hold and stack NMOS 4 um | 1.221 ns |
+| NAND PMOS 4 um, hold NMOS 3 um, output stages 6/3 | 1.235 ns |
+| NAND PMOS 5 um and 6 um, hold NMOS 3 um | 1.197 and 1.185 ns |
+
+Smaller buffers lighten droop_n and clear_n but slow the path after them more than they speed the StrongARM. Fix: NAND PMOS 6 um and hold NMOS 3 um, and the power-down clear on state 4 um, so it keeps the ratio to the set PMOS that held a stray set pulse off at ff, 1.95 V, 100 C. The decision then settles at 1.191 ns (`signoff sim ... calibrate --samples 0`), and the channel's delay at 10 mV there fell from 0.901 to 0.837 ns (CI run of 05f4534, extracted core).
 
 ## Largest time step of the long transient benches
 
@@ -324,3 +340,21 @@ Fix: the integrating MIM is 0.45 pF (15 by 15 um), and the core grew from 46.81 
 ## Supply-step reader and a late decision
 
 With the integrator capacitor returned to vssa (the planted fault), a decision at tt settled after the falling edge, and the supply-step reader stopped with an error instead of a figure, so the fault was not counted as caught. A decision that settles after the clock falls is lost by the SR latch, so the reader now counts it as a wrong decision with its settling time as the delay, as the yield reader counts such a seed a miss.
+
+## Run time of CI
+
+The issue allows 30 minutes for the whole CI run. In a clean clone of b1869be with an empty HOME, `bash .ci/run` took 49 min 16 s on this machine (8 cores), of which the rows of `signoff/romslice.toml` took 40 min 48 s and its planted faults 6 min 33 s. The final run, of 05f4534, took 62 min 16 s (rows 50 min 52 s, faults 9 min 1 s) with nothing else running, and had no more to simulate, so runs on this machine also vary by about a quarter. The full `make signoff` just before it took 54 min 48 s for the rows, with other runs beside it.
+
+Cause: most of it is device evaluation. ngspice's own account of the channel bench at ss, 1.5 V, 0 C (`rusage all`, one run) gave 24.4 s of its 31.7 s in loading the matrix, over 31,196 Newton iterations at 8,623 time points. Without the trim DAC's 175 devices (127 of them unit sinks, one instance each) the same run took 17.2 s against 33.7 s. Eight runs at once each take about twice as long as one alone on this machine: the channel bench 66 s against 32 s, the calibrate bench 106 s against 66 s (82 s each with four at once), with no steal time in vmstat. The last landing's 23.5 minutes were measured before this issue added the supply-step and power-down benches and the channel's 20 mismatch samples.
+
+| attempt (channel at ss, 1.5 V, 0 C, one run, extracted core) | time | delay, common mode |
+|---|---|---|
+| as run, 50 ps largest step | 33.7 s | 0.858 ns, 26.1 mV |
+| `.option bypass=1`; KLU; both | 30.4 s; 36.6 s; 29.3 s | 0.858 ns, 26.2 mV; -; - |
+| reltol 2e-3; with bypass | 34.3 s; 29.2 s | 0.864 ns; 0.871 ns |
+| gear integration; trtol 14 | 45.4 s; 41.2 s | 0.859 ns; 0.864 ns |
+| calibrate bench with a largest step of 100, 200 and 500 ps | 66 s each, as at 50 ps | |
+| offset bisection with a 50 ps largest step (two seeds at once) | 57 s against 79 s | offsets unchanged to 0.1 uV |
+
+The edges, not the step limit, set the time points, and no solver option saves more than about 13%. Only the offset bisection's step was changed. The time falls where the devices do: the trim DAC's redesign (thermometer-coded upper bits or larger units) is the next issue, and the CI time stays in `signoff/pending` until then.
+
