@@ -294,7 +294,7 @@ The calibrate bench reads each check decision at the clock's fall, 1.25 ns after
 | NAND PMOS 4 um, hold NMOS 3 um, output stages 6/3 | 1.235 ns |
 | NAND PMOS 5 um and 6 um, hold NMOS 3 um | 1.197 and 1.185 ns |
 
-Smaller buffers lighten droop_n and clear_n but slow the path after them more than they speed the StrongARM. Fix: NAND PMOS 6 um and hold NMOS 3 um, and the power-down clear on state 4 um, so it keeps the ratio to the set PMOS that held a stray set pulse off at ff, 1.95 V, 100 C. The decision then settles at 1.191 ns (`signoff sim ... calibrate --samples 0`), and the channel's delay at 10 mV there fell from 0.901 to 0.837 ns (CI run of 05f4534, extracted core).
+Smaller buffers lighten droop_n and clear_n but slow the path after them more than they speed the StrongARM. Fix: NAND PMOS 6 um and hold NMOS 3 um, and the power-down clear on state 4 um, so it keeps the ratio to the set PMOS that held a stray set pulse off at ff, 1.95 V, 100 C. The decision then settles at 1.191 ns (`signoff sim ... calibrate --samples 0`), and the channel's delay at 10 mV there fell from 0.901 to 0.837 ns (CI run of 05f4534, extracted core). With the buffers carrying the NAND gates' load, the StrongARM time constant is 96.6 to 137 ps at ss, 1.5 V over 0 to 100 C (latch bench, `make targets` of 5c9c74b), inside its 150 ps design target.
 
 ## Largest time step of the long transient benches
 
