@@ -38,8 +38,9 @@ xsetholdp state state_n vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122
 * W 3, as first sized against a 3 um PMOS for a 0.68 V switching level at ss 0 C (nfet tables, ss, L 0.15, gm/ID 17 at VGS 0.8)
 xsetn set_stack set_n vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * W 3 speeds the fall of state, which the opposite output stage waits for (channel at ss, 1.5 V, 0 C
-* with 6/3 stages on 2 um gates: 0.81 ns at W 2, against 0.83 ns with W 1; with the 6 um PMOS the
-* check decision above took 1.197 ns at W 3 against 1.212 ns at W 2 with a 5 and a 4 um PMOS)
+* with 6/3 stages on 2 um gates: 0.81 ns at W 2, against 0.83 ns with W 1). The check decision above
+* was measured with W 3 beside the 4, 5 and 6 um PMOS only; beside the 3 um PMOS, W 3 gave 1.246 ns
+* against 1.241 ns at W 2, so the wider pull-up, not this device, brought the decision in
 xsetholdn state state_n set_stack vssa sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * clear gate, state_n = NAND(clear_n, state), sized as the set gate

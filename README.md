@@ -36,7 +36,7 @@ At DC the integrator forces the true common mode onto `vcmref`, so the output co
 
 ## SR latch and output stages
 
-The NAND SR latch holds each decision for the rest of the cycle. Two inverters on each StrongARM output drive its NAND gates, so the gates load droop_n and clear_n alike whatever the latch holds; loaded straight, the gate about to flip held the previous decision against inputs of up to 0.66 mV. The NAND gates' 6 um pull-ups and 3 um hold devices let a decision 1 mV from the calibration point reach both pins before the clock falls at ss, 1.5 V, 0 C, where flag rising waits for two NAND transitions. Each pin has its own inverter (8/4 um) driven from the latch's opposite node, so a route on flag or flag_n never loads the latch itself; every channel bench loads both pins with 50 fF. While en is low a 4 um device clears the latch, so flag is 0 and flag_n is 1 through a power-down, and a stray set pulse cannot raise flag.
+The NAND SR latch holds each decision for the rest of the cycle. Two inverters on each StrongARM output drive its NAND gates, so the gates load droop_n and clear_n alike whatever the latch holds; loaded straight, the gate about to flip held the previous decision against inputs of up to 0.66 mV. The NAND gates' 6 um pull-ups let a decision 1 mV from the calibration point reach both pins before the clock falls at ss, 1.5 V, 0 C, where flag rising waits for two NAND transitions. Each pin has its own inverter (8/4 um) driven from the latch's opposite node, so a route on flag or flag_n never loads the latch itself; every channel bench loads both pins with 50 fF. While en is low a 4 um device clears the latch, so flag is 0 and flag_n is 1 through a power-down, and a stray set pulse cannot raise flag.
 
 ## Power-down
 
