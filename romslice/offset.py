@@ -15,6 +15,8 @@ from romslice.delay import DelayError, decisions
 LIBRARY_PATHS = ("/usr/local/lib/libngspice.so.0", "/usr/local/lib/libngspice.so")
 SPICEINIT = Path(__file__).resolve().parent.parent / ".spiceinit"
 PERIODS = 12
+# largest internal step, as in the long transient benches: the print step would cap it
+LARGEST_STEP = 50e-12
 JUDGED_EDGES = 4
 FAILURE = re.compile(r"\berror\b|aborted|timestep too small|cannot recover", re.IGNORECASE)
 
@@ -116,8 +118,6 @@ class OffsetBench:
         self.period = clock_period
         self.stop = PERIODS * clock_period
         self.step = clock_period / 125
-        # largest internal step, as in the long transient benches: the print step would cap it
-        self.tmax = 50e-12
         self.log = []
         self.reason = None
 
@@ -157,7 +157,7 @@ class OffsetBench:
         errors += simulator.command(f"alter {self.source} dc={value:.12g}")
         if errors:
             return self._fail(value, errors[0])
-        errors = simulator.command(f"tran {self.step:.6g} {self.stop:.6g} 0 {self.tmax:.6g}")
+        errors = simulator.command(f"tran {self.step:.6g} {self.stop:.6g} 0 {LARGEST_STEP:.6g}")
         if errors:
             return self._fail(value, errors[0])
         if not simulator.current_plot().startswith("tran"):
